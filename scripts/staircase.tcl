@@ -94,10 +94,13 @@ proc staircase::fit {xs ys} {
     return [list $slope [expr {$mean_y - $slope * $mean_x}]]
 }
 
-# Largest distance of a code from the least-squares line, in LSB. Gain and
-# offset are removed by the fit.
+# Largest distance of a code from the least-squares line, divided by the
+# line's slope, so that it is in LSB of input after gain and offset removal.
 proc staircase::error_lsb {xs ys} {
     lassign [fit $xs $ys] slope offset
+    if {abs($slope) < 1e-6} {
+        error "staircase: the codes do not follow the levels (slope $slope)"
+    }
     set worst 0.0
     foreach x $xs y $ys {
         set distance [expr {abs($y - ($slope * $x + $offset))}]
@@ -105,7 +108,7 @@ proc staircase::error_lsb {xs ys} {
             set worst $distance
         }
     }
-    return $worst
+    return [expr {$worst / abs($slope)}]
 }
 
 proc staircase::levels {} {

@@ -64,16 +64,19 @@ test fit-3 {ideal staircase has no error} -body {
     format "%.9f" [staircase::error_lsb [staircase::levels] [ideal_codes]]
 } -result {0.000000000}
 
+# The residuals 1 -2 1 are orthogonal to a constant and to x, so the fit
+# leaves them whole on a line of slope 1.
 test fit-4 {known error, worst below the line} -body {
-    format "%.9f" [staircase::error_lsb {-1 0 1} {1 -2 1}]
+    format "%.9f" [staircase::error_lsb {-1 0 1} {0 -2 2}]
 } -result {2.000000000}
 
 test fit-5 {known error, worst above the line} -body {
-    format "%.9f" [staircase::error_lsb {-1 0 1} {-1 2 -1}]
+    format "%.9f" [staircase::error_lsb {-1 0 1} {-2 2 0}]
 } -result {2.000000000}
 
 # The residuals 0.5 0.5 -2.5 1.5 are orthogonal to a constant and to x, so
-# the fit removes the line 3x + 7 exactly and leaves them.
+# the fit removes the line 3x + 7 exactly and leaves them. Divided by the
+# slope of 3, the worst is 2.5 / 3 LSB of input.
 test fit-6 {unequal errors, largest late} -body {
     set xs {-3 -1 1 3}
     set ys {}
@@ -81,7 +84,7 @@ test fit-6 {unequal errors, largest late} -body {
         lappend ys [expr {3 * $x + 7 + $residual}]
     }
     format "%.9f" [staircase::error_lsb $xs $ys]
-} -result {2.500000000}
+} -result {0.833333333}
 
 test fit-7 {unequal errors, largest early} -body {
     set xs {-3 -1 1 3}
@@ -90,7 +93,37 @@ test fit-7 {unequal errors, largest early} -body {
         lappend ys [expr {3 * $x + 7 + $residual}]
     }
     format "%.9f" [staircase::error_lsb $xs $ys]
-} -result {2.500000000}
+} -result {0.833333333}
+
+# A code 1 off the line is 0.8 LSB of input at a gain of 1.25 and 1.25 LSB
+# at a gain of 0.8.
+proc gained_codes {gain} {
+    set xs {-3 -1 1 3}
+    set ys {}
+    foreach x $xs residual {0.5 -1 0.5 0} {
+        lappend ys [expr {$gain * $x + 128 + $residual}]
+    }
+    return [list $xs $ys]
+}
+
+test fit-10 {gain above 1 shrinks the error in input LSB} -body {
+    lassign [gained_codes 1.25] xs ys
+    format "%.9f" [staircase::error_lsb $xs $ys]
+} -result {0.800000000}
+
+test fit-11 {gain below 1 grows the error in input LSB} -body {
+    lassign [gained_codes 0.8] xs ys
+    format "%.9f" [staircase::error_lsb $xs $ys]
+} -result {1.250000000}
+
+test fit-12 {a falling staircase is measured by the size of its slope} -body {
+    lassign [gained_codes -1.25] xs ys
+    format "%.9f" [staircase::error_lsb $xs $ys]
+} -result {0.800000000}
+
+test fit-13 {codes that ignore the levels cannot be measured} -body {
+    staircase::error_lsb {-1 0 1} {1 -2 1}
+} -returnCodes error -match glob -result {*do not follow the levels*}
 
 test fit-8 {one stuck code in the staircase} -body {
     set codes [lreplace [ideal_codes] 20 20 [expr {[staircase::ideal_code 20] + 3}]]
