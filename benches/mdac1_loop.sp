@@ -48,7 +48,7 @@ rphi2 phi2_src phi2 50
 xclock vdd 0 phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb lumpa_clockgen
 
 * ---------------------------------------------------------------------------
-* Stage 1, OTA and MDAC apart
+* Stage 1, OTA outputs apart from the feedback terminals
 * ---------------------------------------------------------------------------
 * Zero input, with the DAC held at D = 0 (ahi and blo on the late hold phase)
 vinp inp_src 0 0.9
@@ -56,9 +56,8 @@ vinn inn_src 0 0.9
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-xmdac1 vdd 0 vinp vinn topp topn fbp fbn vrefp vrefn vcmi p1e p1eb p1l p1lb p2e p2eb p2l p2lb
-+      p2l p2lb 0 vdd 0 vdd p2l p2lb lumpa_mdac_front
-xota1  vdd 0 topn topp r1p r1n tap4 ib1 p1e p1eb p2e p2eb lumpa_ota_front
+xres1 vdd 0 vinp vinn r1p r1n fbp fbn vrefp vrefn tap4 vcmi ib1 p1e p1eb p1l p1lb p2e p2eb p2l p2lb
++     p2l p2lb 0 vdd 0 vdd p2l p2lb lumpa_residue_front
 
 * Tian probe, differential: series sources from the OTA outputs to the
 * feedback terminals and shunt currents into the OTA outputs
@@ -86,14 +85,14 @@ vhctl1  hctl1  0 0
 vhctl2  hctl2  0 0
 vhgbp   hgbp   0 0
 vhgbn   hgbn   0 0
-rhtopp  topp              htopp 1e15
-rhtopn  topn              htopn 1e15
-rhctl1  xota1.vctrl       hctl1 1e15
-rhctl2  x2.xota.vctrl     hctl2 1e15
-rhgbp   xmdac1.gbp        hgbp  1e15
-rhgbn   xmdac1.gbn        hgbn  1e15
+rhtopp  xres1.topp              htopp 1e15
+rhtopn  xres1.topn              htopn 1e15
+rhctl1  xres1.xota.vctrl       hctl1 1e15
+rhctl2  x2.xres.xota.vctrl     hctl2 1e15
+rhgbp   xres1.xmdac.gbp        hgbp  1e15
+rhgbn   xres1.xmdac.gbn        hgbn  1e15
 
-.save r1p r1n fbp fbn topp topn xota1.vctrl x2.xota.vctrl xmdac1.gbp xmdac1.gbn
+.save r1p r1n fbp fbn xres1.topp xres1.topn xres1.xota.vctrl x2.xres.xota.vctrl xres1.xmdac.gbp xres1.xmdac.gbn
 .save vprobep#branch vproben#branch
 
 * ---------------------------------------------------------------------------
@@ -126,12 +125,12 @@ repeat 2
   * settle the switched-capacitor nodes and stop in the hold phase
   tran 0.5n $&stop_time 0 0.5n
   let tend = stop_time - 0.1n
-  meas tran ttop  find v(topp) at=$&tend
-  meas tran tton  find v(topn) at=$&tend
-  meas tran tctl1 find v(xota1.vctrl) at=$&tend
-  meas tran tctl2 find v(x2.xota.vctrl) at=$&tend
-  meas tran tgbp  find v(xmdac1.gbp) at=$&tend
-  meas tran tgbn  find v(xmdac1.gbn) at=$&tend
+  meas tran ttop  find v(xres1.topp) at=$&tend
+  meas tran tton  find v(xres1.topn) at=$&tend
+  meas tran tctl1 find v(xres1.xota.vctrl) at=$&tend
+  meas tran tctl2 find v(x2.xres.xota.vctrl) at=$&tend
+  meas tran tgbp  find v(xres1.xmdac.gbp) at=$&tend
+  meas tran tgbn  find v(xres1.xmdac.gbn) at=$&tend
   meas tran toutp find v(r1p) at=$&tend
   meas tran toutn find v(r1n) at=$&tend
   let tout = toutp - toutn
@@ -223,7 +222,7 @@ repeat 2
   * for small-signal stability", IEEE Circuits and Devices Magazine, 2001).
   let vx = ({$vplot}.v(r1p) - {$vplot}.v(r1n)) / 2
   let vy = ({$vplot}.v(fbp) - {$vplot}.v(fbn)) / 2
-  let vin = ({$vplot}.v(topn) - {$vplot}.v(topp)) / 2
+  let vin = ({$vplot}.v(xres1.topn) - {$vplot}.v(xres1.topp)) / 2
   let iy = (i(vprobep) - i(vproben)) / 2
   let tv = -vx / vy
   let ti = -(iy - 1) / iy

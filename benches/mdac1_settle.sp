@@ -92,7 +92,7 @@ cload3n r2n 0 250f
 * its residue is read 40 ns after the following phi2 reaches half swing.
 * D comes from the applied level, so a wrong comparator decision counts
 * as a residue error. VREF is read at the reference pins just before phi2,
-* because the ladder current drops about 3 mV across the two 25 ohm source
+* because the ladder current drops about 0.8 mV across the two 25 ohm source
 * resistors. That static loss is a converter gain error, while droop during
 * the hold phase still counts here.
 .control

@@ -5,9 +5,8 @@
 .include lumpa_bias.spice
 .include lumpa_ladder.spice
 .include lumpa_clockgen.spice
-.include lumpa_ota_front.spice
 .include lumpa_ota_rear.spice
-.include lumpa_mdac_front.spice
+.include lumpa_residue_front.spice
 .include lumpa_mdac_rear.spice
 .include lumpa_comparator.spice
 .include lumpa_decode.spice

@@ -4,15 +4,17 @@
 .subckt lumpa_ladder vss vrefp vrefn tap2 tap3 tap4 tap5 tap6
 
 * ladder segments
-* 1 kohm each (w = 2.85, l = 7.52), 62.5 uA from 0.5 V across the ladder
-Xseg1 vrefn tap1  vss sky130_fd_pr__res_high_po w=2.85 l=7.52
-Xseg2 tap1  tap2  vss sky130_fd_pr__res_high_po w=2.85 l=7.52
-Xseg3 tap2  tap3  vss sky130_fd_pr__res_high_po w=2.85 l=7.52
-Xseg4 tap3  tap4  vss sky130_fd_pr__res_high_po w=2.85 l=7.52
-Xseg5 tap4  tap5  vss sky130_fd_pr__res_high_po w=2.85 l=7.52
-Xseg6 tap5  tap6  vss sky130_fd_pr__res_high_po w=2.85 l=7.52
-Xseg7 tap6  tap7  vss sky130_fd_pr__res_high_po w=2.85 l=7.52
-Xseg8 tap7  vrefp vss sky130_fd_pr__res_high_po w=2.85 l=7.52
+* 4 kohm each, 15.6 uA from 0.5 V across the ladder. The current drops
+* about 0.8 mV across the two 25 ohm reference source resistors, a gain
+* error of 0.16%, small enough that the end levels do not clip.
+Xseg1 vrefn tap1  vss sky130_fd_pr__res_high_po w=2.85 l=33.9
+Xseg2 tap1  tap2  vss sky130_fd_pr__res_high_po w=2.85 l=33.9
+Xseg3 tap2  tap3  vss sky130_fd_pr__res_high_po w=2.85 l=33.9
+Xseg4 tap3  tap4  vss sky130_fd_pr__res_high_po w=2.85 l=33.9
+Xseg5 tap4  tap5  vss sky130_fd_pr__res_high_po w=2.85 l=33.9
+Xseg6 tap5  tap6  vss sky130_fd_pr__res_high_po w=2.85 l=33.9
+Xseg7 tap6  tap7  vss sky130_fd_pr__res_high_po w=2.85 l=33.9
+Xseg8 tap7  vrefp vss sky130_fd_pr__res_high_po w=2.85 l=33.9
 
 * tap decoupling
 * 2 pF on the comparator taps against kickback, 5 pF on tap 4 because it

@@ -7,15 +7,17 @@
 * ---------------------------------------------------------------------------
 * Capacitors
 * ---------------------------------------------------------------------------
-* Cs halves 125 fF squares. Cf is the rectangle with twice their area and
-* twice their perimeter, so the MIM edge term of every corner cancels in
-* the gain.
+* Every capacitor is built from one 125 fF unit: one unit for each Cs half
+* and two in parallel for Cf, each its own instance so that each unit draws
+* its own mismatch. The units sit in a common-centroid array.
 Xcsap    topp   bsap   sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
 Xcsbp    topp   bsbp   sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
-Xcfp     topp   bfp    sky130_fd_pr__cap_mim_m3_1 w=26.842 l=4.481
+Xcfap    topp   bfp    sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+Xcfbp    topp   bfp    sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
 Xcsan    topn   bsan   sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
 Xcsbn    topn   bsbn   sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
-Xcfn     topn   bfn    sky130_fd_pr__cap_mim_m3_1 w=26.842 l=4.481
+Xcfan    topn   bfn    sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
+Xcfbn    topn   bfn    sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
 
 * ---------------------------------------------------------------------------
 * Top-plate switches
@@ -72,48 +74,44 @@ Xrstp    fbp    seb    fbn    vdd    sky130_fd_pr__pfet_01v8 w=8     l=0.15 ad=2
 * ---------------------------------------------------------------------------
 * Bootstrapped flip switches
 * ---------------------------------------------------------------------------
-* While the stage samples, each bootstrap capacitor is charged to vdd and
-* the switch gate is held low. In hold its bottom plate follows the output,
-* so the gate sits near vdd above the signal whatever the level.
-* Xfp*/Xfn* see up to vdd plus the signal (about 2.7 V) on cbt and gb. The
-* pull-down is cascoded by a vdd-gated NMOS for that reason, while the
-* PMOS switches to gb carry it across their gate oxide.
+* While the stage samples, the bootstrap capacitor charges to vdd and the
+* switch gate rests on the bottom plate, which is held low. In hold the
+* bottom plate follows the output, and ng, the gate of the two devices that
+* join the switch gate to the capacitor's plates, follows the bottom plate.
+* When hold ends, ng rises to vdd and discharges the switch gate onto the
+* bottom plate, so no device ever holds more than vdd or the output level
+* between its terminals, edges included. Xf*ngh must overpower the weak
+* Xf*ngt, which only keeps ng on the bottom plate through the hold phase,
+* yet stays small because its gate overlap kicks ng above vdd as hold begins.
+* Xf*hld keeps the bottom plate low as hold begins until ng has fallen and
+* the switch gate is up, and the slow Xf*ngl gives Xf*on the time to charge
+* the gate first. Without them the charge that the gate draws from the
+* capacitor pushed the floating bottom plate 0.1 V below ground.
+
 * flip switch, 5/0.15 for about 300 ohm at ss_cold
 Xflpp    fbp    gbp    bfp    vss    sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbcp     cbtp   cbbp   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 Xfpchg   vdd    gbp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfpdis   cbbp   hlb    vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfpon    gbp    hlb    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfpcas   gbp    vdd    gxp    vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfpoff   gxp    hlb    vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfphld   cbbp   ngp    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfpon    gbp    ngp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfpngh   ngp    hl     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfpngl   ngp    hl     cbbp   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfpngt   ngp    gbp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfpoff   gbp    ngp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfpref   fbp    gbp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-Xflpn    fbn    gbn    bfn    vss    sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* flip switch, 5/0.15 for about 300 ohm at ss_cold
+Xflnn    fbn    gbn    bfn    vss    sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbcn     cbtn   cbbn   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 Xfnchg   vdd    gbn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfndis   cbbn   hlb    vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfnon    gbn    hlb    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfncas   gbn    vdd    gxn    vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfnoff   gxn    hlb    vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfnhld   cbbn   ngn    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfnon    gbn    ngn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfnngh   ngn    hl     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfnngl   ngn    hl     cbbn   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfnngt   ngn    gbn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfnoff   gbn    ngn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfnref   fbn    gbn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-* summing nodes to the OTA inputs
-Cwtp     topp   vss    10f
-Cwtn     topn   vss    10f
-* feedback terminals to the OTA outputs
-Cwfp     fbp    vss    15f
-Cwfn     fbn    vss    15f
-* MIM bottom plate (metal 3) to substrate, which the model leaves out
-Cwsap    bsap   vss    3f
-Cwsbp    bsbp   vss    3f
-Cwfbp    bfp    vss    6f
-Cwsan    bsan   vss    3f
-Cwsbn    bsbn   vss    3f
-Cwfbn    bfn    vss    6f
-Cwcbp    cbbp   vss    5f
-Cwcbn    cbbn   vss    5f
 
 .ends lumpa_mdac_front

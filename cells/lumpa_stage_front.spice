@@ -4,11 +4,9 @@
 
 .subckt lumpa_stage_front vdd vss vinp vinn voutp voutn vrefp vrefn vcm vcmi thp thn ibias se seb sl slb he heb hl hlb qhi qlo
 
-* residue amplifier
-Xmdac vdd vss vinp vinn topp topn voutp voutn vrefp vrefn vcmi se seb sl slb he heb hl hlb
-+     ahi ahib alo alob bhi bhib blo blob lumpa_mdac_front
-* topp carries the vinp charge, so it goes to the inverting input
-Xota  vdd vss topn topp voutp voutn vcm ibias se seb he heb lumpa_ota_front
+* residue amplifier, with the OTA outputs joined to the feedback terminals
+Xres  vdd vss vinp vinn voutp voutn voutp voutn vrefp vrefn vcm vcmi ibias
++     se seb sl slb he heb hl hlb ahi ahib alo alob bhi bhib blo blob lumpa_residue_front
 
 * sub-ADC at +VREF/4 and -VREF/4
 Xcmphi vdd vss vinp vinn thp thn seb hip hin qhi qhib lumpa_comparator

@@ -1,0 +1,126 @@
+# ---------------------------------------------------------------------------
+# stress.tcl  device terminal voltages from an ngspice run
+# ---------------------------------------------------------------------------
+
+namespace eval stress {}
+
+# ---------------------------------------------------------------------------
+# Devices from an expanded listing
+# ---------------------------------------------------------------------------
+# Each MOSFET of the flattened circuit is a line whose first word is its
+# name, m.<path>.m<model>, followed by drain, gate, source and bulk. Only
+# devices whose path begins with one of the scopes are kept. Returns a list
+# of {name drain gate source}.
+proc stress::devices {listing scopes} {
+    set devices {}
+    set counts [dict create]
+    foreach scope $scopes {
+        dict set counts $scope 0
+    }
+    foreach line [split $listing "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] < 6} {
+            continue
+        }
+        # the listing may number its lines
+        if {[regexp {^\d+$} [lindex $words 0]] && [lindex $words 1] eq ":"} {
+            set words [lrange $words 2 end]
+        }
+        set name [lindex $words 0]
+        if {![string match m.* $name]} {
+            continue
+        }
+        set path [string range $name 2 end]
+        foreach scope $scopes {
+            if {[string match $scope* $path]} {
+                lassign [lrange $words 1 3] drain gate source
+                lappend devices [list $name $drain $gate $source]
+                dict incr counts $scope
+                break
+            }
+        }
+    }
+    dict for {scope count} $counts {
+        if {$count == 0} {
+            error "no transistor found under $scope"
+        }
+    }
+    return $devices
+}
+
+# ---------------------------------------------------------------------------
+# Deck lines
+# ---------------------------------------------------------------------------
+proc stress::voltage {node} {
+    if {$node eq "0" || $node eq "gnd"} {
+        return 0
+    }
+    return "v($node)"
+}
+
+proc stress::nodes {devices} {
+    set nodes [dict create]
+    foreach device $devices {
+        foreach node [lrange $device 1 3] {
+            if {$node ne "0" && $node ne "gnd"} {
+                dict set nodes "v($node)" 1
+            }
+        }
+    }
+    return [dict keys $nodes]
+}
+
+# One line for each device: its largest |Vgs|, |Vgd| and |Vds| from the
+# start of the window to the end of the run. The mask zeroes the earlier
+# points, which cannot raise a largest magnitude.
+proc stress::measures {devices start} {
+    set lines [list "let window = time ge $start"]
+    foreach device $devices {
+        lassign $device name drain gate source
+        set d [stress::voltage $drain]
+        set g [stress::voltage $gate]
+        set s [stress::voltage $source]
+        lappend lines "let gs = vecmax(window * abs($g - $s))"
+        lappend lines "let gd = vecmax(window * abs($g - $d))"
+        lappend lines "let ds = vecmax(window * abs($d - $s))"
+        lappend lines "echo \"device $name \$&gs \$&gd \$&ds\""
+    }
+    return [join $lines "\n"]
+}
+
+# ---------------------------------------------------------------------------
+# Worst device
+# ---------------------------------------------------------------------------
+# Returns {volts device pair}. Every device must have reported, with three
+# numbers, or the run is void.
+proc stress::worst {log expected} {
+    set worst -1
+    set device ""
+    set pair ""
+    set count 0
+    foreach line [split $log "\n"] {
+        if {![string match "device *" $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 5} {
+            error "unreadable device line: $line"
+        }
+        lassign $words - name gs gd ds
+        foreach value [list $gs $gd $ds] label {gate-source gate-drain drain-source} {
+            if {![string is double -strict $value]} {
+                error "unreadable value in: $line"
+            }
+            if {$value > $worst} {
+                set worst $value
+                set device $name
+                set pair $label
+            }
+        }
+        incr count
+    }
+    if {$count != $expected} {
+        error "$count of $expected devices reported"
+    }
+    return [list $worst $device $pair]
+}

@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# stress.test  tests of the device stress measurement
+# ---------------------------------------------------------------------------
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts stress.tcl]
+set cases [file join $here cases]
+
+proc read_case {name} {
+    set handle [open [file join $::cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Device list
+# ---------------------------------------------------------------------------
+test devices-1 {transistors under each scope, with drain, gate and source} -body {
+    stress::devices [read_case stress_listing.txt] {x1.xres. x3.xmdac.}
+} -result {{m.x1.xres.xmdac.xflpp.msky130_fd_pr__nfet_01v8 r1p x1.xres.xmdac.gbp x1.xres.xmdac.bfp} {m.x1.xres.xota.xinp.msky130_fd_pr__pfet_01v8 x1.xres.xota.foldn x1.xres.topn x1.xres.xota.tail} {m.x3.xmdac.xfpdis.msky130_fd_pr__nfet_01v8 x3.xmdac.cbbp p2lb 0}}
+
+test devices-2 {a scope with no transistor fails} -body {
+    stress::devices [read_case stress_listing.txt] {x1.xres. x4.xmdac.}
+} -returnCodes error -result {no transistor found under x4.xmdac.}
+
+test devices-3 {an empty listing fails} -body {
+    stress::devices "" {x1.xres.}
+} -returnCodes error -result {no transistor found under x1.xres.}
+
+# ---------------------------------------------------------------------------
+# Deck lines
+# ---------------------------------------------------------------------------
+test measures-1 {ground enters as 0 and each pair is masked} -body {
+    stress::measures {{m.a d g 0}} 1u
+} -result {let window = time ge 1u
+let gs = vecmax(window * abs(v(g) - 0))
+let gd = vecmax(window * abs(v(g) - v(d)))
+let ds = vecmax(window * abs(v(d) - 0))
+echo "device m.a $&gs $&gd $&ds"}
+
+test nodes-1 {each node is saved once and ground not at all} -body {
+    stress::nodes {{m.a d g 0} {m.b g d s}}
+} -result {v(d) v(g) v(s)}
+
+# ---------------------------------------------------------------------------
+# Worst device
+# ---------------------------------------------------------------------------
+test worst-1 {worst pair found late in the log} -body {
+    stress::worst "device m.a 1.2 1.1 0.9\ndevice m.b 1.0 1.5 2.1\n" 2
+} -result {2.1 m.b drain-source}
+
+test worst-2 {worst pair found early in the log} -body {
+    stress::worst "device m.b 2.1 1.5 1.0\ndevice m.a 1.2 1.1 0.9\n" 2
+} -result {2.1 m.b gate-source}
+
+test worst-3 {gate-drain stress is named} -body {
+    stress::worst "device m.a 0.2 1.96 0.3\n" 1
+} -result {1.96 m.a gate-drain}
+
+test worst-4 {a device that did not report fails} -body {
+    stress::worst "device m.a 1.2 1.1 0.9\n" 2
+} -returnCodes error -result {1 of 2 devices reported}
+
+test worst-5 {a garbled value fails} -body {
+    stress::worst [read_case stress_garbled.txt] 2
+} -returnCodes error -match glob -result {unreadable value in: device m.b*}
+
+test worst-6 {a line cut short fails} -body {
+    stress::worst "device m.a 1.2 1.1\n" 1
+} -returnCodes error -match glob -result {unreadable device line*}
+
+test worst-7 {a log without devices fails} -body {
+    stress::worst "" 3
+} -returnCodes error -result {0 of 3 devices reported}
+
+cleanupTests
