@@ -1,20 +1,31 @@
 * ---------------------------------------------------------------------------
 * converter.inc  converter, correction logic and sources for the staircases
 * ---------------------------------------------------------------------------
-* The deck sets period_warm and period (s) and speed_level (V).
+* The deck sets period_warm and period (s), speed_level (V) and ctl_start (V).
 .include ../cells/lumpa_core.spice
 
 * ---------------------------------------------------------------------------
 * Timing
 * ---------------------------------------------------------------------------
 .param start      = 10n
-.param warm_count = 25
+.param warm_count = 8
 .param levels     = 64
 .param latency    = 5
 .param edge       = 1n
 .param gap        = 4n
 .param first      = {start + warm_count * period_warm}
 .param stop_time  = {first + (levels - 1 + latency) * period + 0.6 * period}
+
+* Start every CMFB control node near its settled value and every residue
+* at the common mode, because the operating point leaves the control nodes
+* near ground and the outputs at a rail. Eight periods then settle the
+* common-mode loops (cm_error_mv), where 25 were needed without this.
+.ic v(xcore.xs1.xres.xota.vctrl)={ctl_start} v(xcore.xs2.xres.xota.vctrl)={ctl_start}
+.ic v(xcore.xs3.xota.vctrl)={ctl_start} v(xcore.xs4.xota.vctrl)={ctl_start}
+.ic v(xcore.xs5.xota.vctrl)={ctl_start} v(xcore.xs6.xota.vctrl)={ctl_start}
+.ic v(xcore.r1p)=0.9 v(xcore.r1n)=0.9 v(xcore.r2p)=0.9 v(xcore.r2n)=0.9
+.ic v(xcore.r3p)=0.9 v(xcore.r3n)=0.9 v(xcore.r4p)=0.9 v(xcore.r4n)=0.9
+.ic v(xcore.r5p)=0.9 v(xcore.r5n)=0.9 v(xcore.r6p)=0.9 v(xcore.r6n)=0.9
 
 * for the .control section
 .csparam first   = {first}

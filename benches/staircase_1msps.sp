@@ -7,8 +7,10 @@
 .param period_warm = 100n
 .param period      = 1u
 .param speed_level = 0
+.param ctl_start   = 0.64
 .include converter.inc
 
-.tran 5n {stop_time}
+.option klu
+.tran 10n {stop_time}
 .include staircase.control
 .end

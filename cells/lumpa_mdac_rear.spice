@@ -81,36 +81,37 @@ Xrstp    fbp    seb    fbn    vdd    sky130_fd_pr__pfet_01v8 w=8     l=0.15 ad=2
 * between its terminals, edges included. Xf*ngh must overpower the weak
 * Xf*ngt, which only keeps ng on the bottom plate through the hold phase,
 * yet stays small because its gate overlap kicks ng above vdd as hold begins.
-* Xf*hld keeps the bottom plate low as hold begins until ng has fallen and
-* the switch gate is up, and the slow Xf*ngl gives Xf*on the time to charge
-* the gate first. Without them the charge that the gate draws from the
-* capacitor pushed the floating bottom plate 0.1 V below ground.
+* Xf*pre lifts the bottom plate towards the output as hold begins. Without
+* it the charge that the switch gate draws from the capacitor pushed the
+* floating bottom plate 0.1 V below ground. A device that held the bottom
+* plate low until ng fell was tried instead, but ng follows the output in
+* hold, so it stayed on and drained the output.
 
 * flip switch, 5/0.15 for about 300 ohm at ss_cold
 Xflpp    fbp    gbp    bfp    vss    sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbcp     cbtp   cbbp   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 Xfpchg   vdd    gbp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfpdis   cbbp   hlb    vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfphld   cbbp   ngp    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfpon    gbp    ngp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfpngh   ngp    hl     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfpngl   ngp    hl     cbbp   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfpngl   ngp    hl     cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfpngt   ngp    gbp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfpoff   gbp    ngp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfpref   fbp    gbp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfppre   fbp    hl     cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * flip switch, 5/0.15 for about 300 ohm at ss_cold
 Xflnn    fbn    gbn    bfn    vss    sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbcn     cbtn   cbbn   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 Xfnchg   vdd    gbn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfndis   cbbn   hlb    vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfnhld   cbbn   ngn    vss    vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfnon    gbn    ngn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfnngh   ngn    hl     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfnngl   ngn    hl     cbbn   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfnngl   ngn    hl     cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfnngt   ngn    gbn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfnoff   gbn    ngn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfnref   fbn    gbn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfnpre   fbn    hl     cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
