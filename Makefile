@@ -7,7 +7,7 @@ COSIM   := $(BUILD)/rtl/lumpa_cosim.vvp
 
 .PHONY: all deps rtl sim test check clean
 
-all: rtl
+all: rtl layout
 
 # ---------------------------------------------------------------------------
 # Tools
@@ -39,7 +39,7 @@ sim: rtl
 test: deps
 	tclsh tests/all.tcl
 
-check: rtl test
+check: rtl layout test
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -47,3 +47,72 @@ check: rtl test
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Front residue cell layout
+# ---------------------------------------------------------------------------
+# Magic leaves no GDS when the script stops on an error, so the file itself
+# is the check. The build always runs, since it takes seconds.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(BUILD)/layout/lumpa_residue_front.gds
+
+.PHONY: layout layout-png
+
+layout:
+	@mkdir -p $(BUILD)/layout
+	@rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lumpa_residue_front.tcl \
+	    < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $(LAYOUT) || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/lumpa_residue_front.png
+
+# ---------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------
+# Crossings of the corner ranges, the switch on-resistance sweep and the
+# speed toggle, each recorded in runs/ whether it passes or not. None of
+# them is part of check.
+RUNS_OUT      ?= $(BUILD)/runs
+RUNS_CONFIG   := runs/lumpa_runs.toml
+CROSSINGS     := ss_cold_low ff_hot_low ff_hot_high
+CROSS_BENCHES := bias_startup mdac1_loop mdac1_settle stress comparator_offset
+CROSS_RUNS    := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSS_BENCHES),$(RUNS_OUT)/crossings/$(bench).$(corner)/status.txt))
+
+.PHONY: crossings crossing-runs switch-sweep speed-toggle
+
+# two simulations at a time
+crossings: rtl
+	rm -rf $(RUNS_OUT)/crossings
+	$(MAKE) -j2 crossing-runs
+	tclsh scripts/run_record.tcl crossings runs/crossings.md $(RUNS_OUT)/crossings/*
+
+crossing-runs: $(CROSS_RUNS)
+
+$(RUNS_OUT)/crossings/%/status.txt:
+	sh scripts/run_bench.sh $(RUNS_CONFIG) $(basename $*) $(subst .,,$(suffix $*)) $(@D)
+
+switch-sweep:
+	sh scripts/run_bench.sh $(RUNS_CONFIG) switch_sweep ss_cold $(RUNS_OUT)/switch_sweep
+	tclsh scripts/run_record.tcl switch_sweep runs/switch_sweep.md $(RUNS_OUT)/switch_sweep
+
+speed-toggle: rtl
+	sh scripts/run_bench.sh $(RUNS_CONFIG) speed_toggle tt $(RUNS_OUT)/speed_toggle
+	tclsh scripts/run_record.tcl speed_toggle runs/speed_toggle.md $(RUNS_OUT)/speed_toggle
+
+# ---------------------------------------------------------------------------
+# Bias mirror record: trim with 30 mismatch samples, outside CI
+# ---------------------------------------------------------------------------
+.PHONY: trim-mirror
+
+trim-mirror:
+	@mkdir -p $(BUILD)/trim_mirror
+	@for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/lumpa.toml bias_trim -j 2 --corner $$corner --samples 30 \
+	        --out $(BUILD)/trim_mirror/$$corner > $(BUILD)/trim_mirror/$$corner.txt 2>&1; \
+	    status=$$?; \
+	    cat $(BUILD)/trim_mirror/$$corner.txt; \
+	    [ $$status -eq 0 ] || exit 1; \
+	done

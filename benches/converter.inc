@@ -20,7 +20,9 @@
 * at the common mode, because the operating point leaves the control nodes
 * near ground and the outputs at a rail. Eight periods then settle the
 * common-mode loops (cm_error_mv), where 25 were needed without this.
-.ic v(xcore.xs1.xres.xota.vctrl)={ctl_start} v(xcore.xs2.xres.xota.vctrl)={ctl_start}
+* The front control nodes carry their names in the extracted cell, which
+* the sign-off simulates.
+.ic v(xcore.xs1.xres.xota_vctrl)={ctl_start} v(xcore.xs2.xres.xota_vctrl)={ctl_start}
 .ic v(xcore.xs3.xota.vctrl)={ctl_start} v(xcore.xs4.xota.vctrl)={ctl_start}
 .ic v(xcore.xs5.xota.vctrl)={ctl_start} v(xcore.xs6.xota.vctrl)={ctl_start}
 .ic v(xcore.r1p)=0.9 v(xcore.r1n)=0.9 v(xcore.r2p)=0.9 v(xcore.r2n)=0.9

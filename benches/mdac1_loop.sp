@@ -56,7 +56,7 @@ vinn inn_src 0 0.9
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-xres1 vdd 0 vinp vinn r1p r1n fbp fbn vrefp vrefn tap4 vcmi ib1 p1e p1eb p1l p1lb p2e p2eb p2l p2lb
+xres1 vdd 0 vinp vinn r1p r1n fbp fbn vrefp vrefn tap4 vcmi ib1 p1e p1eb p1l p1lb p2e p2eb p2l
 +     p2l p2lb 0 vdd 0 vdd p2l p2lb lumpa_residue_front
 
 * Tian probe, differential: series sources from the OTA outputs to the
@@ -68,7 +68,7 @@ iproben 0 r1n dc 0 ac 0 180
 
 * stage 2 samples the stage-1 outputs during the hold phase
 x2 vdd 0 r1p r1n r2p r2n vrefp vrefn tap4 vcmi tap5 tap3 ib2
-+  p2e p2eb p2l p2lb p1e p1eb p1l p1lb q2hi q2lo lumpa_stage_front
++  p2e p2eb p2l p2lb p1e p1eb p1l q2hi q2lo lumpa_stage_front
 cload3p r2p 0 250f
 cload3n r2n 0 250f
 

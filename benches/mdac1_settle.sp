@@ -72,9 +72,9 @@ rinn inn_src vinn 50
 * Stages 1 and 2
 * ---------------------------------------------------------------------------
 x1 vdd 0 vinp vinn r1p r1n vrefp vrefn tap4 vcmi tap5 tap3 ib1
-+  p1e p1eb p1l p1lb p2e p2eb p2l p2lb q1hi q1lo lumpa_stage_front
++  p1e p1eb p1l p1lb p2e p2eb p2l q1hi q1lo lumpa_stage_front
 x2 vdd 0 r1p r1n r2p r2n vrefp vrefn tap4 vcmi tap5 tap3 ib2
-+  p2e p2eb p2l p2lb p1e p1eb p1l p1lb q2hi q2lo lumpa_stage_front
++  p2e p2eb p2l p2lb p1e p1eb p1l q2hi q2lo lumpa_stage_front
 
 * stage 3 stand-in, a rear MDAC's Cs + Cf per side
 cload3p r2p 0 250f

@@ -27,15 +27,29 @@ if {![string is double -strict $vdd]} {
 # ---------------------------------------------------------------------------
 # Circuit
 # ---------------------------------------------------------------------------
-# Stage 1 and stage 2 (front) and stage 3 (rear) at 10 MS/s. The input swaps
-# between the two full-scale ends every conversion, so each residue swings
-# across the whole range every period, and the run starts from the operating
-# point, where every bootstrap capacitor is empty.
+# The whole converter core at 10 MS/s, so that every clock line carries its
+# real load. The input swaps between the two full-scale ends every
+# conversion, so each residue swings across the whole range every period,
+# and the run starts from the operating point, where every bootstrap
+# capacitor is empty. The core's own file includes the leaf cells, which
+# come from the netlist here, so only its subcircuit is taken.
+set parents [file join $workdir stress_parents.spice]
+set out [open $parents w]
+foreach name {lumpa_stage_front lumpa_stage_rear lumpa_flash lumpa_core} {
+    set handle [open [file join $root cells $name.spice] r]
+    foreach line [split [read $handle] "\n"] {
+        if {![string match -nocase .include* [string trim $line]]} {
+            puts $out $line
+        }
+    }
+    close $handle
+}
+close $out
+
 set circuit "* stress circuit
 .include \"$header\"
 .include \"$netlist\"
-.include \"[file join $root cells lumpa_stage_front.spice]\"
-.include \"[file join $root cells lumpa_stage_rear.spice]\"
+.include \"$parents\"
 
 vdd    vdd   0 $vdd
 vspeed speed 0 $vdd
@@ -44,7 +58,6 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 $vdd
 vimon  imon  0 0.9
-xbias vdd 0 speed trim0 trim1 trim2 trim3 ib1 ib2 ib3 vdd vdd vdd imon vcmi lumpa_bias
 
 vrefp_src vrefp_a 0 1.15
 lrefp     vrefp_a vrefp_b 2n
@@ -52,33 +65,23 @@ rrefp     vrefp_b vrefp 25
 vrefn_src vrefn_a 0 0.65
 lrefn     vrefn_a vrefn_b 2n
 rrefn     vrefn_b vrefn 25
-xladder 0 vrefp vrefn tap2 tap3 tap4 tap5 tap6 lumpa_ladder
 
 vphi1 phi1_src 0 pulse(0 $vdd 10n 1n 1n 45n 100n)
 vphi2 phi2_src 0 pulse(0 $vdd 60n 1n 1n 45n 100n)
 rphi1 phi1_src phi1 50
 rphi2 phi2_src phi2 50
-xclock vdd 0 phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb lumpa_clockgen
 
 vinp inp_src 0 pulse(1.15 0.65 85n 1n 1n 99n 200n)
 vinn inn_src 0 pulse(0.65 1.15 85n 1n 1n 99n 200n)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-x1 vdd 0 vinp vinn r1p r1n vrefp vrefn tap4 vcmi tap5 tap3 ib1
-+  p1e p1eb p1l p1lb p2e p2eb p2l p2lb q1hi q1lo lumpa_stage_front
-x2 vdd 0 r1p r1n r2p r2n vrefp vrefn tap4 vcmi tap5 tap3 ib2
-+  p2e p2eb p2l p2lb p1e p1eb p1l p1lb q2hi q2lo lumpa_stage_front
-x3 vdd 0 r2p r2n r3p r3n vrefp vrefn tap4 vcmi tap5 tap3 ib3
-+  p1e p1eb p1l p1lb p2e p2eb p2l p2lb q3hi q3lo lumpa_stage_rear
-
-* stage 4 stand-in, a rear MDAC's Cs + Cf per side
-cload4p r3p 0 250f
-cload4n r3n 0 250f
+xcore vdd 0 vinp vinn vrefp vrefn phi1 phi2 speed trim0 trim1 trim2 trim3 imon
++ q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo f0 f1 f2 lumpa_core
 "
 
 # stage 1 holds the front residue cell, stage 3 the rear MDAC
-set scopes {x1.xres. x3.xmdac.}
+set scopes {xcore.xs1.xres. xcore.xs3.xmdac.}
 
 # Ten conversions are judged after ten of warm-up, when the common-mode
 # loops have settled from the operating point, which is no state that the

@@ -28,17 +28,17 @@ xclock vdd vss phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb lumpa_clockgen
 * Pipeline
 * ---------------------------------------------------------------------------
 xs1 vdd vss vinp vinn r1p r1n vrefp vrefn tap4 vcmi tap5 tap3 ib1
-+ p1e p1eb p1l p1lb p2e p2eb p2l p2lb q1hi q1lo lumpa_stage_front
++ p1e p1eb p1l p1lb p2e p2eb p2l q1hi q1lo lumpa_stage_front
 xs2 vdd vss r1p r1n r2p r2n vrefp vrefn tap4 vcmi tap5 tap3 ib2
-+ p2e p2eb p2l p2lb p1e p1eb p1l p1lb q2hi q2lo lumpa_stage_front
++ p2e p2eb p2l p2lb p1e p1eb p1l q2hi q2lo lumpa_stage_front
 xs3 vdd vss r2p r2n r3p r3n vrefp vrefn tap4 vcmi tap5 tap3 ib3
-+ p1e p1eb p1l p1lb p2e p2eb p2l p2lb q3hi q3lo lumpa_stage_rear
++ p1e p1eb p1l p1lb p2e p2eb p2l q3hi q3lo lumpa_stage_rear
 xs4 vdd vss r3p r3n r4p r4n vrefp vrefn tap4 vcmi tap5 tap3 ib4
-+ p2e p2eb p2l p2lb p1e p1eb p1l p1lb q4hi q4lo lumpa_stage_rear
++ p2e p2eb p2l p2lb p1e p1eb p1l q4hi q4lo lumpa_stage_rear
 xs5 vdd vss r4p r4n r5p r5n vrefp vrefn tap4 vcmi tap5 tap3 ib5
-+ p1e p1eb p1l p1lb p2e p2eb p2l p2lb q5hi q5lo lumpa_stage_rear
++ p1e p1eb p1l p1lb p2e p2eb p2l q5hi q5lo lumpa_stage_rear
 xs6 vdd vss r5p r5n r6p r6n vrefp vrefn tap4 vcmi tap5 tap3 ib6
-+ p2e p2eb p2l p2lb p1e p1eb p1l p1lb q6hi q6lo lumpa_stage_rear
++ p2e p2eb p2l p2lb p1e p1eb p1l q6hi q6lo lumpa_stage_rear
 xflash vdd vss r6p r6n tap2 tap4 tap6 p1eb f0 f1 f2 lumpa_flash
 
 * ---------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * lumpa_mdac_front.spice  flip-around 1.5-bit MDAC, 250 fF per side
 * ---------------------------------------------------------------------------
 
-.subckt lumpa_mdac_front vdd vss vinp vinn topp topn fbp fbn vrefp vrefn vcmi se seb sl slb he heb hl hlb ahi ahib alo alob bhi bhib blo blob
+.subckt lumpa_mdac_front vdd vss vinp vinn topp topn fbp fbn vrefp vrefn vcmi se seb sl slb he heb hl ahi ahib alo alob bhi bhib blo blob
 
 * ---------------------------------------------------------------------------
 * Capacitors
@@ -68,51 +68,55 @@ Xdbmnp   bsbn   blob   vrefp  vdd    sky130_fd_pr__pfet_01v8 w=40    l=0.15 ad=1
 * ---------------------------------------------------------------------------
 * Output reset
 * ---------------------------------------------------------------------------
-Xrstn    fbp    se     fbn    vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrstp    fbp    seb    fbn    vdd    sky130_fd_pr__pfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* on the late phase, once the flip switches have opened
+Xrstn    fbp    sl     fbn    vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrstp    fbp    slb    fbn    vdd    sky130_fd_pr__pfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------------------
 * Bootstrapped flip switches
 * ---------------------------------------------------------------------------
-* While the stage samples, the bootstrap capacitor charges to vdd and the
-* switch gate rests on the bottom plate, which is held low. In hold the
-* bottom plate follows the output, and ng, the gate of the two devices that
-* join the switch gate to the capacitor's plates, follows the bottom plate.
-* When hold ends, ng rises to vdd and discharges the switch gate onto the
-* bottom plate, so no device ever holds more than vdd or the output level
-* between its terminals, edges included. Xf*ngh must overpower the weak
-* Xf*ngt, which only keeps ng on the bottom plate through the hold phase,
-* yet stays small because its gate overlap kicks ng above vdd as hold begins.
-* Xf*pre lifts the bottom plate towards the output as hold begins. Without
-* it the charge that the switch gate draws from the capacitor pushed the
-* floating bottom plate 0.1 V below ground. A device that held the bottom
-* plate low until ng fell was tried instead, but ng follows the output in
-* hold, so it stayed on and drained the output.
+* Each switch closes as the late hold phase begins and opens only as the
+* next sampling phase begins, because the next stage's comparators and the
+* flash decide just after the early hold phase ends and must see a quiet
+* output. While the stage samples, the bootstrap capacitor charges to vdd,
+* ng sits at vdd and the switch gate rests on the bottom plate, which is
+* held low. In hold the bottom plate follows the output and ng follows the
+* bottom plate, so no device holds more than vdd or the output level between
+* its terminals, edges included. Xf*ngt keeps ng on the bottom plate through
+* the gap after hold and is weak, so that Xf*ngh can lift ng to open the
+* switch. Xf*pre lifts the bottom plate as hold begins, before the charge
+* that the gate draws from the capacitor can push it below ground.
 
 * flip switch, 5/0.15 for about 300 ohm at ss_cold
 Xflpp    fbp    gbp    bfp    vss    sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbcp     cbtp   cbbp   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 Xfpchg   vdd    gbp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfpdis   cbbp   hlb    vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfpon    gbp    ngp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfpngh   ngp    hl     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfpdis   cbbp   sl     vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide, so that the gate follows the capacitor before the bottom plate rises
+Xfpon    gbp    ngp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the shorted Xf*ngc cancels the kick of seb on ng
+Xfpngh   ngp    seb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfpngc   ngp    se     ngp    vdd    sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfpngl   ngp    hl     cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfpngt   ngp    gbp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfpoff   gbp    ngp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfpref   fbp    gbp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfppre   fbp    hl     cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfppre   fbp    hl     cbbp   vss    sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * flip switch, 5/0.15 for about 300 ohm at ss_cold
 Xflnn    fbn    gbn    bfn    vss    sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbcn     cbtn   cbbn   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 Xfnchg   vdd    gbn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfndis   cbbn   hlb    vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfnon    gbn    ngn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfnngh   ngn    hl     vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfndis   cbbn   sl     vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide, so that the gate follows the capacitor before the bottom plate rises
+Xfnon    gbn    ngn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the shorted Xf*ngc cancels the kick of seb on ng
+Xfnngh   ngn    seb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfnngc   ngn    se     ngn    vdd    sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfnngl   ngn    hl     cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfnngt   ngn    gbn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfnoff   gbn    ngn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfnref   fbn    gbn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfnpre   fbn    hl     cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfnpre   fbn    hl     cbbn   vss    sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends lumpa_mdac_front

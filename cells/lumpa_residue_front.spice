@@ -8,9 +8,9 @@
 .include lumpa_mdac_front.spice
 
 .subckt lumpa_residue_front vdd vss vinp vinn outp outn fbp fbn vrefp vrefn vcm vcmi ibias
-+ se seb sl slb he heb hl hlb ahi ahib alo alob bhi bhib blo blob
++ se seb sl slb he heb hl ahi ahib alo alob bhi bhib blo blob
 
-Xmdac vdd vss vinp vinn topp topn fbp fbn vrefp vrefn vcmi se seb sl slb he heb hl hlb
+Xmdac vdd vss vinp vinn topp topn fbp fbn vrefp vrefn vcmi se seb sl slb he heb hl
 +     ahi ahib alo alob bhi bhib blo blob lumpa_mdac_front
 * topp carries the vinp charge, so it goes to the inverting input
 Xota  vdd vss topn topp outp outn vcm ibias se seb he heb lumpa_ota_front

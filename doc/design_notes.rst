@@ -113,9 +113,12 @@ and its fix. Figures are from schematic simulations at the corner named.
    residue bench, which runs the plain trtol. It uses a 0.2 ns step.
 
 3.7 Reference drop
-   The ladder current through the two 25 ohm source resistors takes 3.1 mV
-   off VREF. The residue error is referred to VREF read at the pins just
-   before the hold phase, so droop during the hold phase still counts.
+   The ladder current through the two 25 ohm source resistors took 3.1 mV
+   off VREF with 1 kohm segments, a gain error of 0.6% that made the end
+   levels of the staircase ask for codes beyond 0 and 255. The segments are
+   now 4 kohm, which leaves 0.8 mV. The residue error is referred to VREF
+   read at the pins just before the hold phase, so droop during the hold
+   phase still counts.
 
 3.8 Sampling switch
    A 25/50 um gate measured 6.0 kohm at 0.95 V at ss_cold, so the front
@@ -132,6 +135,63 @@ and its fix. Figures are from schematic simulations at the corner named.
    pair inside the comparator, the first with L = 2.5 um, delays the
    evaluation by 0.70 ns at tt (0.82 ns at ss, 0.62 ns at ff). The worst
    residue error is now 0.74 mV at tt and 1.08 mV at ff_hot.
+
+3.10 Gate oxide of the first bootstrap
+   The first bootstrap joined the capacitor to the switch gate through a
+   PMOS whose gate sat at 0 V while its source and well rode on the
+   capacitor at vdd plus the output. mdac1_settle at ff_hot read 3.61 V on
+   the capacitor's top plate, and the device rating is 1.95 V. The PMOS gate
+   now follows the capacitor's bottom plate in hold (ng), so it sees vdd.
+
+3.11 Gate pull-down at the end of hold
+   A pull-down from the switch gate to hl through a vdd-gated NMOS held only
+   the output level in hold, but when hl fell the gate was still a
+   bootstrap above the output, and the stress bench read 2.15 V from drain
+   to source at ff_hot. The gate is now discharged onto the bottom plate by
+   an NMOS driven from ng, so it never falls further than vdd at once.
+
+3.12 Bottom plate below ground
+   As hold began the switch gate drew its charge from the capacitor while
+   the bottom plate floated, and the bottom plate fell 0.1 V below ground.
+   With vdd at 1.9 V that put 2.0 V across two devices. Xf*pre now lifts the
+   bottom plate towards the output as hold begins, and the transfer PMOS is
+   4 um wide so that the gate follows quickly.
+
+3.13 A hold device that drained the output
+   A device that held the bottom plate low until ng had fallen cured the
+   undershoot, but ng follows the output in hold, so the device stayed on
+   and drained the output to ground through the bootstrap. mdac1_settle
+   read 210 mV at ff_hot and 232 mV at ss_cold. The stress bench had passed
+   it, because it judges voltages and not function. The device was removed.
+
+3.14 Gate overlap kick on ng
+   The 2 um PMOS that sets ng high in the sampling phase kicked ng 0.09 V
+   above vdd through its gate overlap when hl rose. It is 0.5 um wide, which
+   still overpowers the weak device that keeps ng on the bottom plate.
+
+3.15 Stress judged from the operating point
+   Judged from t = 0, the stress bench read 2.75 V, because the operating
+   point leaves every common-mode control node near ground and every OTA
+   output at a rail, a state the running converter never reaches. The
+   bench judges ten conversions after ten of warm-up.
+
+3.16 Flip switches opened while the next stage decided
+   The flip switches opened at the end of the late hold phase, 0.6 ns after
+   the early edge, and the bootstrap then dumped its charge through the
+   bottom-plate device into the output, 0.24 V in 0.4 ns. The next stage's
+   comparators and the flash evaluate 0.7 ns after the early edge, so they
+   raced the disturbance, and the result followed the simulator's step: a
+   staircase gave other codes with a 0.2 ns maximum step than with 1 ns or
+   5 ns, 1.33 LSB against 0.78 LSB at tt. The switches now open as the next
+   sampling phase begins, 4 ns later, and the output reset follows on the
+   late sampling phase. Eight levels around code 100 then gave the same
+   codes, all ideal, with 0.2 ns and 5 ns steps.
+
+3.17 Clock undershoot on the PMOS that opens the switch
+   Opened from seb, the PMOS that lifts ng saw seb undershoot 50 mV below
+   ground with its source on vdd, 1.951 V at ff_hot. An always-on PMOS in
+   its source limits the voltage while it conducts, and a shorted PMOS on
+   se cancels the kick of seb on ng, which had reached vdd + 0.22 V.
 
 4. Benches and co-simulation
 ============================
@@ -181,3 +241,13 @@ and its fix. Figures are from schematic simulations at the corner named.
    runs were stopped by a 40-minute limit. The staircase benches allow 100
    and 115 minutes.
 
+4.8 ngspice warnings inside the result lines
+   A warning that ngspice wrote to standard error landed inside an echoed
+   result line of the stress bench, which then reported one device short
+   and failed. Each ngspice run of the bench writes its standard error to a
+   file of its own.
+
+4.9 Gear integration
+   A staircase with ``method=gear`` took 1325 s of CPU time against 706 s
+   with the default trapezoidal rule, and its error rose from 0.78 to
+   1.31 LSB at tt. The decks keep the trapezoidal rule.

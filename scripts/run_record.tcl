@@ -1,0 +1,381 @@
+# ---------------------------------------------------------------------------
+# run_record.tcl  writes the record of a run outside CI
+# ---------------------------------------------------------------------------
+package require Tcl 8.6
+
+proc fail {message} {
+    puts stderr "run_record: $message"
+    exit 1
+}
+
+if {[llength $argv] < 3} {
+    fail "usage: run_record.tcl crossings|switch_sweep|speed_toggle RECORD FOLDER..."
+}
+set argv [lassign $argv kind record]
+set folders [lsort $argv]
+
+# ---------------------------------------------------------------------------
+# Reading a run folder
+# ---------------------------------------------------------------------------
+proc read_text {path} {
+    if {![file readable $path]} {
+        return ""
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return [string trim $text]
+}
+
+# Command, date, CPU minutes, exit status and signoff's table of one run
+proc run_info {folder} {
+    set command [read_text [file join $folder command.txt]]
+    if {$command eq ""} {
+        fail "$folder holds no command.txt"
+    }
+    lassign [regexp -inline {sim \S+ (\S+) --corner (\S+)} $command] - bench corner
+    set cpu [read_text [file join $folder cpu.txt]]
+    set minutes ""
+    if {[regexp {^([0-9.]+)\s+([0-9.]+)$} [lindex [split $cpu \n] end] - user system]} {
+        set minutes [format %.2f [expr {($user + $system) / 60.0}]]
+    }
+    set rows {}
+    foreach line [split [read_text [file join $folder sim spec table.md]] \n] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[llength $cells] != 8 || [lindex $cells 0] eq "Row" || [string match -* [lindex $cells 0]]} {
+            continue
+        }
+        lappend rows $cells
+    }
+    set log [read_text [file join $folder sim.log]]
+    return [dict create folder $folder bench $bench corner $corner command $command \
+        date [read_text [file join $folder date.txt]] minutes $minutes \
+        status [read_text [file join $folder status.txt]] rows $rows log $log]
+}
+
+# Lines of a bench's logs that start with a tag, without the tag
+proc tagged_lines {folder tag} {
+    set lines {}
+    foreach path [glob -nocomplain [file join $folder sim spec * * run.log] [file join $folder sim spec * * post.log]] {
+        foreach line [split [read_text $path] \n] {
+            if {[string match "$tag *" $line]} {
+                lappend lines [lrange [regexp -all -inline {\S+} $line] 1 end]
+            }
+        }
+    }
+    return $lines
+}
+
+# What a failed run said about its failure
+proc failure {info} {
+    foreach line [split [dict get $info log] \n] {
+        if {[regexp -nocase {error|failed|no such|missing|not} $line]} {
+            return [string trim $line]
+        }
+    }
+    return "exit status [dict get $info status], no figure"
+}
+
+proc table {header rows} {
+    set text "| [join $header { | }] |\n|[string repeat ---| [llength $header]]\n"
+    foreach row $rows {
+        append text "| [join $row { | }] |\n"
+    }
+    return $text
+}
+
+# Commit and uncommitted changes that the runs started on. Other work goes
+# on in the same tree, so the earliest and the latest state are both given
+# when they differ.
+proc diff_block {diff} {
+    if {[string trim $diff] eq ""} {
+        return "no change to the committed files.\n"
+    }
+    return "these changes to the committed files:\n\n```\n$diff\n```\n"
+}
+
+proc source_state {infos} {
+    set states {}
+    foreach info $infos {
+        set folder [dict get $info folder]
+        set head [read_text [file join $folder commit.txt]]
+        if {$head eq ""} {
+            fail "$folder holds no commit.txt"
+        }
+        set handle [open [file join $folder changes.txt] r]
+        set diff [string trimright [read $handle]]
+        close $handle
+        set untracked [join [split [read_text [file join $folder untracked.txt]] \n] ", "]
+        lappend states [list [dict get $info date] $head $diff $untracked]
+    }
+    set states [lsort -index 0 $states]
+    lassign [lindex $states 0] - head diff untracked
+    lassign [lindex $states end] - last_head last_diff -
+    if {$head eq $last_head && $diff eq $last_diff} {
+        set text "The runs started on commit `$head`, with [diff_block $diff]"
+    } else {
+        set text "The first run started on commit `$head`, with [diff_block $diff]"
+        append text "\nOther work changed the tree while the runs went on. The last run started on commit `$last_head`, with [diff_block $last_diff]"
+    }
+    if {$untracked ne ""} {
+        append text "\nThe work tree also held these files, not yet committed: $untracked.\n"
+    }
+    return $text
+}
+
+proc run_table {infos} {
+    set rows {}
+    foreach info $infos {
+        lappend rows [list [dict get $info bench] [dict get $info corner] "`[dict get $info command]`" \
+            [dict get $info date] [dict get $info minutes] [dict get $info status]]
+    }
+    return [table {Bench Corner Command Date {CPU min} Exit} $rows]
+}
+
+# Figures against their rows, and a list of every miss and failed run
+proc figure_table {infos} {
+    set rows {}
+    set misses {}
+    foreach info $infos {
+        set bench [dict get $info bench]
+        set corner [dict get $info corner]
+        if {[llength [dict get $info rows]] == 0} {
+            lappend rows [list $bench $corner "no figure" - - - "run failed"]
+            lappend misses "$bench at $corner did not run to a figure: [failure $info]"
+            continue
+        }
+        foreach cells [dict get $info rows] {
+            lassign $cells about limit worst unit where - - status
+            lappend rows [list $bench $corner $about $worst $limit $unit $status]
+            if {[string match missed* $status] && ![string match *stretch* $status]} {
+                lappend misses "$bench at $corner misses its row: $worst $unit against $limit ($about)"
+            }
+        }
+    }
+    return [list [table {Bench Corner Row Figure Limit Unit Status} $rows] $misses]
+}
+
+proc miss_text {misses} {
+    if {[llength $misses] == 0} {
+        return "Every figure met its row, and every run ran to its figures.\n"
+    }
+    set text "The following runs failed or missed a row. They are recorded as they ran, and no block was changed for them.\n\n"
+    foreach miss $misses {
+        append text "- $miss\n"
+    }
+    return $text
+}
+
+set infos [lmap folder $folders {run_info $folder}]
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+proc crossings_record {infos} {
+    lassign [figure_table $infos] figures misses
+    set minutes 0.0
+    foreach info $infos {
+        if {[dict get $info minutes] ne ""} {
+            set minutes [expr {$minutes + [dict get $info minutes]}]
+        }
+    }
+    return "# LUMPA crossings of the corner ranges
+
+The locked corners pair slow transistors with high passives, low supply and
+cold, and fast transistors with low passives, high supply and heat. The
+specification's ranges also allow the crossings below, at which the
+shortest bench of each block was run once outside CI by `make crossings`.
+Every figure comes from the schematic in transistors.
+
+## 1. Crossings
+
+The crossings are configured in runs/lumpa_runs.toml as follows.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_low | ss | 1.7 V | -20 C | low |
+| ff_hot_low | ff | 1.7 V | 85 C | low |
+| ff_hot_high | ff | 1.9 V | 85 C | high |
+
+## 2. Figures
+
+Each figure is held to the limit of its row in the sign-off configuration.
+Rows restricted to the typical corner in sign-off are judged here too and
+are marked as stretch where they are. The comparator offset is a nominal
+run, without the mismatch samples of its sign-off row.
+
+$figures
+## 3. Misses
+
+[miss_text $misses]
+## 4. Runs
+
+The runs took [format %.1f $minutes] CPU minutes in all, two at a time.
+
+[run_table $infos]
+[source_state $infos]"
+}
+
+# ---------------------------------------------------------------------------
+# Switch sweep
+# ---------------------------------------------------------------------------
+proc switch_sweep_record {infos} {
+    set info [lindex $infos 0]
+    lassign [figure_table $infos] figures misses
+    set rows {}
+    foreach fields [tagged_lines [dict get $info folder] switch_row] {
+        if {[llength $fields] != 9} continue
+        lassign $fields level flip_front flip_rear sample_front sample_rear vrefp vrefn vgs_front vgs_rear
+        lappend rows [list [format %.2f $level] [format %.3f $flip_front] [format %.3f $flip_rear] \
+            [format %.2f $sample_front] [format %.2f $sample_rear] [format %.3f $vrefp] [format %.3f $vrefn] \
+            [format %.3f $vgs_front] [format %.3f $vgs_rear]]
+    }
+    if {[llength $rows] == 0} {
+        set sweep "The run left no sweep rows.\n"
+    } else {
+        set sweep [table {{Level (V)} {Flip, front (kohm)} {Flip, rear (kohm)} {Sampling, front (kohm)} \
+            {Sampling, rear (kohm)} {DAC to VREFP (kohm)} {DAC to VREFN (kohm)} {Flip Vgs, front (V)} {Flip Vgs, rear (V)}} $rows]
+    }
+    return "# LUMPA switch on-resistance at ss_cold
+
+The MDAC switches that pass mid-rail signals are held to on-resistance
+budgets over 0.6 to 1.2 V at ss_cold (ss, 1.7 V, -20 C, passives high).
+The flip switch is an NMOS whose gate is bootstrapped in the hold phase,
+the sampling switches are CMOS transmission gates (32/64 in the front MDAC,
+16/32 in the rear), and the DAC switches pass only VREFP (1.15 V) or VREFN
+(0.65 V) and are reported at that level.
+
+## 1. Method
+
+The testbench benches/switch_sweep.sp instantiates the front and the rear
+MDAC schematics as they are, clocked at 10 MS/s by the clock generator,
+with the DAC held at D = 0. The input, the feedback terminals and the
+capacitor bottom plates are held by test sources at each level, one level
+per period in steps of 20 mV. The flip switches therefore run with their own bootstrap
+circuits, which charge in the sampling phase and lift the gate in the hold
+phase. In each phase the held side of every switch steps by 10 mV, and the
+resistance is the step divided by the change of the test source's current.
+Each entry is the largest of the switches of its kind in that MDAC, both
+sides included. The run is a schematic simulation in transistors, made
+outside CI by `make switch-sweep`.
+
+## 2. Sweep
+
+The on-resistance at each level is given below, with the gate-source
+voltage of the p-side flip switch 1 ns before its test step.
+
+$sweep
+## 3. Worst against budget
+
+The worst value of each switch over the sweep is held to its budget below.
+
+$figures
+[miss_text $misses]
+## 4. Run
+
+[run_table $infos]
+[source_state $infos]"
+}
+
+# ---------------------------------------------------------------------------
+# Speed toggle
+# ---------------------------------------------------------------------------
+proc speed_toggle_record {infos} {
+    set info [lindex $infos 0]
+    set folder [dict get $info folder]
+    set rows {}
+    foreach fields [tagged_lines $folder toggle_row] {
+        if {[llength $fields] != 6 || ![string is integer -strict [lindex $fields 0]]} continue
+        lappend rows $fields
+    }
+    set figures {}
+    set notes {}
+    foreach path [glob -nocomplain [file join $folder sim spec * * post.log] [file join $folder sim spec * * run.log]] {
+        foreach line [split [read_text $path] \n] {
+            if {[regexp {^(recovery_\S+|power_\S+|return_code_diff_lsb)\s*=\s*(\S+)$} $line - name value]} {
+                dict set figures $name $value
+            } elseif {[regexp {^recovery_\S+: (.*)$} $line - note]} {
+                lappend notes $note
+            }
+        }
+    }
+    set figure_rows {}
+    foreach {name label unit} {
+        recovery_1msps_conversions  {Recovery after the change to 1 MS/s}   conversions
+        recovery_10msps_conversions {Recovery after the change to 10 MS/s}  conversions
+        return_code_diff_lsb        {Settled codes at 10 MS/s, after against before} LSB
+        power_10msps_mw             {Supply power, last four conversions at 10 MS/s before the change} mW
+        power_1msps_mw              {Supply power, last four conversions at 1 MS/s} mW
+    } {
+        set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "not measured"}]
+        lappend figure_rows [list $label $value $unit]
+    }
+    set note_text ""
+    foreach note $notes {
+        append note_text "Note that $note.\n"
+    }
+    if {[dict get $info status] ne "0"} {
+        append note_text "The run ended with exit status [dict get $info status]: [failure $info].\n"
+    }
+    return "# LUMPA speed toggle
+
+The speed pin scales the OTA bias between 10 MS/s and 1 MS/s, and a change
+takes effect once the bias and the common-mode feedback have settled. This
+record gives that time in conversions, from one run of the whole converter
+in transistors (cells/lumpa_core.spice) at tt with the correction logic in
+co-simulation, made outside CI by `make speed-toggle`. Every figure comes
+from the schematic.
+
+## 1. Sequence
+
+The testbench benches/speed_toggle.sp converts four input levels in turn,
+at the centres of codes 32, 224, 104 and 152, through three segments:
+
+| Segment | Rate | Speed pin | Conversions |
+|---|---|---|---|
+| first | 10 MS/s | high | 32, from the operating point |
+| slow | 1 MS/s | low | 20 |
+| back | 10 MS/s | high | 20 |
+
+The speed pin and the phases change together, at the rising edge of the
+first phi1 of the new rate. The deck runs with KLU, a 5 ns maximum step and
+xtrtol=7. A conversion is pure when every period from its sampling to its
+code runs at one rate. The four pure conversions that end each segment give
+the settled code and the settled stage-1 output common mode (against tap 4,
+2 ns before the stage-1 hold phase ends) of each level. The recovery counts
+the conversions sampled at the new rate, first included, up to the one from
+which every code equals its settled code and every common mode lies within
+2 mV of its settled value, and the segment must end on two cycles of four
+that agree.
+
+## 2. Recovery
+
+The figures of the run are given below.
+
+[table {Figure Value Unit} $figure_rows]
+$note_text
+## 3. Conversions
+
+Every conversion of the run is listed below. Mixed conversions were in the
+pipeline at a change, and are not counted.
+
+[table {Conversion {Rate (MS/s)} Code Error {Common mode (mV)} State} $rows]
+## 4. Run
+
+[run_table $infos]
+[source_state $infos]"
+}
+
+# ---------------------------------------------------------------------------
+# Record
+# ---------------------------------------------------------------------------
+switch -- $kind {
+    crossings    { set text [crossings_record $infos] }
+    switch_sweep { set text [switch_sweep_record $infos] }
+    speed_toggle { set text [speed_toggle_record $infos] }
+    default      { fail "unknown record kind $kind" }
+}
+set handle [open $record w]
+puts -nonewline $handle $text
+close $handle
+puts "run_record: wrote $record"
