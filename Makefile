@@ -29,7 +29,7 @@ $(COSIM): benches/lumpa_cosim.sv rtl/lumpa_correct.sv | deps
 # ---------------------------------------------------------------------------
 # Main run: typical 10 MS/s staircase
 # ---------------------------------------------------------------------------
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/lumpa.toml staircase_10msps --corner tt --out $(BUILD)/signoff/sim
 	@cat $(BUILD)/signoff/sim/spec/staircase_10msps/tt/post.log
 

@@ -152,7 +152,7 @@ if {[catch {trim::evaluate $text $target} result]} {
     fail $result
 }
 puts "trim code [dict get $result code], imon [format %.4g [dict get $result imon]] A at $trim_vdd V"
-foreach name {trimmed_error_pct untrimmed_error_pct drift_pct} {
+foreach name {trimmed_error_pct untrimmed_error_pct drift_pct mirror_error_pct residual_pct} {
     puts [format "%s = %.3f" $name [dict get $result $name]]
 }
 exit 0

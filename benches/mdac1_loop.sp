@@ -78,7 +78,7 @@ cload3n r2n 0 250f
 * Open during the transient, set to 1 Gohm for the operating point. They
 * reach the nodes that only capacitors, gates and off switches touch in the
 * hold phase: the summing nodes, both CMFB control nodes and the bootstrapped
-* flip-switch gates.
+* flip-switch gates, under their names in the extracted front cell.
 vhtopp  htopp  0 0
 vhtopn  htopn  0 0
 vhctl1  hctl1  0 0
@@ -87,12 +87,12 @@ vhgbp   hgbp   0 0
 vhgbn   hgbn   0 0
 rhtopp  xres1.topp              htopp 1e15
 rhtopn  xres1.topn              htopn 1e15
-rhctl1  xres1.xota.vctrl       hctl1 1e15
-rhctl2  x2.xres.xota.vctrl     hctl2 1e15
-rhgbp   xres1.xmdac.gbp        hgbp  1e15
-rhgbn   xres1.xmdac.gbn        hgbn  1e15
+rhctl1  xres1.xota_vctrl       hctl1 1e15
+rhctl2  x2.xres.xota_vctrl     hctl2 1e15
+rhgbp   xres1.xmdac_gbp        hgbp  1e15
+rhgbn   xres1.xmdac_gbn        hgbn  1e15
 
-.save r1p r1n fbp fbn xres1.topp xres1.topn xres1.xota.vctrl x2.xres.xota.vctrl xres1.xmdac.gbp xres1.xmdac.gbn
+.save r1p r1n fbp fbn xres1.topp xres1.topn xres1.xota_vctrl x2.xres.xota_vctrl xres1.xmdac_gbp xres1.xmdac_gbn
 .save vprobep#branch vproben#branch
 
 * ---------------------------------------------------------------------------
@@ -127,10 +127,10 @@ repeat 2
   let tend = stop_time - 0.1n
   meas tran ttop  find v(xres1.topp) at=$&tend
   meas tran tton  find v(xres1.topn) at=$&tend
-  meas tran tctl1 find v(xres1.xota.vctrl) at=$&tend
-  meas tran tctl2 find v(x2.xres.xota.vctrl) at=$&tend
-  meas tran tgbp  find v(xres1.xmdac.gbp) at=$&tend
-  meas tran tgbn  find v(xres1.xmdac.gbn) at=$&tend
+  meas tran tctl1 find v(xres1.xota_vctrl) at=$&tend
+  meas tran tctl2 find v(x2.xres.xota_vctrl) at=$&tend
+  meas tran tgbp  find v(xres1.xmdac_gbp) at=$&tend
+  meas tran tgbn  find v(xres1.xmdac_gbn) at=$&tend
   meas tran toutp find v(r1p) at=$&tend
   meas tran toutn find v(r1n) at=$&tend
   let tout = toutp - toutn

@@ -83,6 +83,7 @@ cload3n r2n 0 250f
 .save r1p r1n vrefp vrefn
 
 * A 1 ns step lets the StrongARM comparators resolve wrongly.
+.option klu
 .tran 0.2n 3110n
 
 * ---------------------------------------------------------------------------

@@ -77,10 +77,14 @@ Xgsg  gs    spb   vss   vss  sky130_fd_pr__nfet_01v8  w=1       l=0.15    ad=0.2
 * ---------------------------------------------------------------------------
 * Outputs, 10 uA each
 * ---------------------------------------------------------------------------
-* Every output is a quarter (w=4) and a three-quarter (w=12) device at l=8.
-* The area holds imon to each ib within the matching budget, and a Vdsat
-* near 0.2 V keeps them in saturation down to 0.45 V on the pin. imon has
-* the same two halves, both on nm.
+* Every output is a quarter (w=4) and a three-quarter (w=12) device at l=8,
+* and imon has the same two halves, both on nm. Over 30 mismatch samples
+* ib1/imon has a sigma of 0.44% at every corner, so three sigma plus the
+* worst trim residual (2.3% at ff) is 3.6%, inside the 5% window. Larger
+* devices would add to the gate load that the master mirror charges at
+* start-up. A Vdsat near 0.2 V keeps them in saturation down to 0.45 V on
+* the pin. At 1.7 V an OTA reference pin sits near 0.5 V against 0.9 V on
+* imon, which takes ib1 about 1% low.
 Xoa1  ib1   nm    vss   vss  sky130_fd_pr__nfet_01v8  w=4       l=8       ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xob1  ib1   gs    vss   vss  sky130_fd_pr__nfet_01v8  w=12      l=8       ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xoa2  ib2   nm    vss   vss  sky130_fd_pr__nfet_01v8  w=4       l=8       ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -117,7 +117,102 @@ run or test that covers it.
        the two leaves are drawn apart. 1 fF of unbalanced coupling from an
        output to a summing node moves the residue by 2 mV.
      - serious
-     - The stage-1 OTA and MDAC will be drawn and extracted as one cell with
-       their wiring, the loop-break terminals as adjacent ports, and the
-       staircase run with that cell as stage 1.
-     - not built yet (open item in the pending list)
+     - The front OTA and MDAC are drawn and extracted as one cell,
+       lumpa_residue_front, with their wiring and the loop-break terminals
+       as adjacent ports. Both front stages of every converter bench use its
+       extracted netlist.
+     - the lumpa_residue_front configuration (DRC, LVS, extraction and
+       residue settling) and every row of lumpa.toml
+
+2. Findings on the first transistor build
+=========================================
+
+The netlists, benches and results of the first transistor build were read
+against the changed plan, and the cases below were worked through. The
+table gives each case with its severity, fix and cover, as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1, D1
+     - The PMOS that joined the bootstrap capacitor to the flip-switch gate
+       had its gate at 0 V while its source rode at vdd plus the output, up
+       to 3.61 V at ff_hot, against the 1.95 V rating.
+     - serious
+     - The bootstrap was redesigned so that the PMOS gate follows the
+       bottom plate, and the gate pull-down lands on the bottom plate
+       (design notes 3.10 to 3.17).
+     - project row stress (stress bench over the whole core, every device
+       of the front residue cell and a rear MDAC, ten full-scale
+       conversions at every corner)
+   * - S2, D2
+     - Each staircase took about 50 CPU-min and the first clean-clone CI
+       270 CPU-min, more than a 2-core machine finishes in 120 minutes.
+     - serious
+     - KLU, a 5 ns quiet-phase step (10 ns at 1 MS/s), a CMFB whose Cr is
+       twice Cc, and eight warm-up periods from control nodes set near
+       their settled value.
+     - CPU minutes of each bench in the README, from the clean-clone CI
+       run
+   * - S3, D3
+     - A trim step is 4% of the untrimmed current, so the residual after
+       trim grows to about 2.6% at +31% untrimmed, and the mirrors had
+       about 2.4% left.
+     - serious
+     - Measured over 30 samples at each corner, the mirror ratio has a
+       sigma of 0.44%, so three sigma and the worst residual stay within
+       5%. The mirrors were kept.
+     - runs/trim_mirror_30.txt (``make trim-mirror``), and bias_trimmed
+       over ten samples in every sign-off run
+   * - S4
+     - The staircase error was the distance in codes, which equals the
+       error in input LSB only at a slope of 1.
+     - minor
+     - The distance is divided by the fitted slope.
+     - tests/staircase.test, cases fit-6, fit-7 and fit-10 to fit-13
+   * - S5
+     - The staircase error had 5% margin at ff_hot. The gain was 0.6% high
+       from the ladder current in the reference source resistance, so the
+       end levels clipped.
+     - serious
+     - The ladder segments are 4 kohm, which leaves 0.8 mV of drop. The
+       flip switches no longer disturb the output while the next stage
+       decides (design note 3.16).
+     - staircase_10msps and staircase_1msps, and the runs with a 0.2 ns step
+       in runs/step_check.md
+   * - S6, D4
+     - At 64.3 dB the finite-gain term took 1.02 mV of its 1.0 mV, and
+       0.3 fF of unbalanced coupling would take 0.6 mV of 0.5 mV.
+     - minor
+     - The summing nodes and outputs run on balanced tracks between vss
+       shields. The extraction shows no coupling element between an output
+       or feedback terminal and a summing node.
+     - residue_settling on the extracted cell at every corner
+   * - S7
+     - Cf was one rectangle and each Cs half a square, matched by area and
+       perimeter only.
+     - minor
+     - Every capacitor is built from one 125 fF unit, eight units in a
+       common-centroid array inside a ring of dummies.
+     - LVS of lumpa_residue_front
+   * - C4
+     - The flip switches opened 0.6 ns after the early hold edge and dumped
+       the bootstrap charge into the output while the next stage's
+       comparators and the flash decided, so the codes followed the
+       simulator's time step.
+     - serious
+     - The switches open as the next sampling phase begins.
+     - runs/step_check.md
+   * - C5
+     - The comparator offset with kickback and the ladder's tap error were
+       never run under mismatch.
+     - minor
+     - None needed. The worst trip-point error stays inside half the
+       overlap.
+     - project row comparator_offset, 30 samples at every corner

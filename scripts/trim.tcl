@@ -96,6 +96,19 @@ proc trim::figures {trimmed untrimmed hot cold target} {
         drift_pct           [expr {100.0 * ($hot - $cold) / $trimmed}]]
 }
 
+# Mirror error of ib1 against imon at one operating point, and the residual
+# that the chosen code leaves on imon, both in percent
+proc trim::mirror_error {imon ib1} {
+    if {$imon <= 0} {
+        error "trim: no imon current to compare ib1 with"
+    }
+    return [expr {100.0 * ($ib1 / $imon - 1.0)}]
+}
+
+proc trim::residual {imon target} {
+    return [expr {100.0 * ($imon - $target) / $target}]
+}
+
 # The whole judgement of one run: the code the run chose must be the one
 # its own search gives, so a broken control loop is caught.
 proc trim::evaluate {text target} {
@@ -111,5 +124,7 @@ proc trim::evaluate {text target} {
     set points [dict get $run points]
     set result [figures [lindex [dict get $points trimmed] 1] [lindex [dict get $points untrimmed] 1] \
                         [lindex [dict get $points hot] 1] [lindex [dict get $points cold] 1] $target]
+    dict set result mirror_error_pct [mirror_error {*}[dict get $points trimmed]]
+    dict set result residual_pct [residual [lindex $imons $best] $target]
     return [dict merge [dict create code $best imon [lindex $imons $best]] $result]
 }

@@ -56,6 +56,18 @@ test figures-2 {low current gives a negative error, hot and cold keep their sign
     lmap name {trimmed_error_pct untrimmed_error_pct drift_pct} {format %.4f [dict get $result $name]}
 } -result {-3.0000 -20.0000 -10.3093}
 
+test mirror-1 {ib1 above and below imon, arguments in both orders} -body {
+    list [format %.4f [trim::mirror_error 10e-6 10.3e-6]] [format %.4f [trim::mirror_error 10.3e-6 10e-6]]
+} -result {3.0000 -2.9126}
+
+test mirror-2 {no imon current} -body {
+    trim::mirror_error 0 10e-6
+} -returnCodes error -result {trim: no imon current to compare ib1 with}
+
+test residual-1 {residual above and below the target} -body {
+    list [format %.4f [trim::residual 10.2e-6 10e-6]] [format %.4f [trim::residual 9.7e-6 10e-6]]
+} -result {2.0000 -3.0000}
+
 # ---------------------------------------------------------------------------
 # Whole run
 # ---------------------------------------------------------------------------
@@ -92,5 +104,10 @@ test evaluate-7 {search cut short} -body {
 test evaluate-8 {empty log} -body {
     trim::evaluate "" 10e-6
 } -returnCodes error -result {trim: 16 search points expected, 0 found}
+
+test evaluate-9 {mirror error and residual of the run log} -body {
+    set result [trim::evaluate [run_log] 10e-6]
+    list [format %.4f [dict get $result mirror_error_pct]] [format %.4f [dict get $result residual_pct]]
+} -result {-0.5025 -1.3000}
 
 cleanupTests
