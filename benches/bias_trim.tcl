@@ -3,25 +3,16 @@
 # bias_trim.tcl  bias trim search, trimmed error and drift
 # ---------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] .. scripts trim.tcl]
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+source [file join $root scripts bench.tcl]
+source [file join $root scripts trim.tcl]
+set bench::name bias_trim
 
-proc fail {message} {
-    puts stderr "bias_trim: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set header  [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set workdir [file normalize $env(SIGNOFF_DIR)]
-set vdd     $env(SIGNOFF_VDD)
-if {![string is double -strict $vdd]} {
-    fail "SIGNOFF_VDD is not a number: $vdd"
-}
+set run     [bench::environment]
+set header  [dict get $run header]
+set netlist [dict get $run netlist]
+set workdir [dict get $run folder]
+set vdd     [dict get $run vdd]
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -90,12 +81,9 @@ append control [set_code_from code]
 append control [operating_point "untrimmed" $trim_temp]
 
 # ---------------------------------------------------------------------------
-# Deck
+# Deck and run
 # ---------------------------------------------------------------------------
-set deck [file join $workdir bias_trim.sp]
-set log  [file join $workdir bias_trim.log]
-set out [open $deck w]
-puts $out "bias trim search
+set text [bench::ngspice $workdir bias_trim "bias trim search
 .include \"$header\"
 .include \"$netlist\"
 
@@ -124,32 +112,13 @@ xload6 ib6 ib6 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 .control
 $control
 .endc
-.end"
-close $out
-
-if {![file exists [file join $workdir .spiceinit]]} {
-    set init [open [file join $workdir .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa"
-    close $init
-}
-
-# ---------------------------------------------------------------------------
-# Run
-# ---------------------------------------------------------------------------
-cd $workdir
-if {[catch {exec ngspice -b $deck >& $log} message]} {
-    fail "ngspice failed: $message"
-}
-
-set handle [open $log r]
-set text [read $handle]
-close $handle
+.end"]
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 if {[catch {trim::evaluate $text $target} result]} {
-    fail $result
+    bench::fail $result
 }
 puts "trim code [dict get $result code], imon [format %.4g [dict get $result imon]] A at $trim_vdd V"
 foreach name {trimmed_error_pct untrimmed_error_pct drift_pct mirror_error_pct residual_pct} {

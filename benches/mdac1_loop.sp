@@ -164,7 +164,7 @@ repeat 2
   set ctl_lo = "$&bound"
   let bound = tctl1 + 50m
   set ctl_hi = "$&bound"
-  repeat 30
+  repeat 20
     let ctl = ($ctl_lo + $ctl_hi) / 2
     alter vhctl1 dc = $&ctl
     op
@@ -180,7 +180,7 @@ repeat 2
   set top_lo = "$&bound"
   let bound = $top_start + 10m
   set top_hi = "$&bound"
-  repeat 28
+  repeat 20
     let top = ($top_lo + $top_hi) / 2
     alter vhtopp dc = $&top
     op

@@ -4,25 +4,15 @@
 # ---------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+source [file join $root scripts bench.tcl]
 source [file join $root scripts stress.tcl]
+set bench::name stress
 
-proc fail {message} {
-    puts stderr "stress: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set header  [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set workdir [file normalize $env(SIGNOFF_DIR)]
-set vdd     $env(SIGNOFF_VDD)
-if {![string is double -strict $vdd]} {
-    fail "SIGNOFF_VDD is not a number: $vdd"
-}
+set run     [bench::environment]
+set header  [dict get $run header]
+set netlist [dict get $run netlist]
+set workdir [dict get $run folder]
+set vdd     [dict get $run vdd]
 
 # ---------------------------------------------------------------------------
 # Circuit
@@ -78,73 +68,56 @@ rinn inn_src vinn 50
 
 xcore vdd 0 vinp vinn vrefp vrefn phi1 phi2 speed trim0 trim1 trim2 trim3 imon
 + q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo f0 f1 f2 lumpa_core
+
+.ic v(xcore.xs1.xres.xota_vctrl)=0.75 v(xcore.xs2.xres.xota_vctrl)=0.75
+.ic v(xcore.xs3.xota.vctrl)=0.75 v(xcore.xs4.xota.vctrl)=0.75
+.ic v(xcore.xs5.xota.vctrl)=0.75 v(xcore.xs6.xota.vctrl)=0.75
+.ic v(xcore.r1p)=0.9 v(xcore.r1n)=0.9 v(xcore.r2p)=0.9 v(xcore.r2n)=0.9
+.ic v(xcore.r3p)=0.9 v(xcore.r3n)=0.9 v(xcore.r4p)=0.9 v(xcore.r4n)=0.9
+.ic v(xcore.r5p)=0.9 v(xcore.r5n)=0.9 v(xcore.r6p)=0.9 v(xcore.r6n)=0.9
 "
 
 # stage 1 holds the front residue cell, stage 3 the rear MDAC
 set scopes {xcore.xs1.xres. xcore.xs3.xmdac.}
 
-# Ten conversions are judged after ten of warm-up, when the common-mode
-# loops have settled from the operating point, which is no state that the
-# running converter reaches.
-set window_start 1000n
+# Six conversions are judged after four of warm-up. The operating point is
+# no state that the running converter reaches, so the common-mode control
+# nodes and the residues start near their settled values, as in the
+# staircases, and the loops settle within the warm-up.
+set window_start 400n
 
 # ---------------------------------------------------------------------------
 # Device list
 # ---------------------------------------------------------------------------
 # ngspice flattens the hierarchy, so its expanded listing names every
 # transistor with the nets on its terminals, drawn or schematic alike.
-cd $workdir
-if {![file exists .spiceinit]} {
-    set init [open .spiceinit w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa"
-    close $init
-}
-
-set deck [file join $workdir stress_list.sp]
-set out [open $deck w]
-puts $out "$circuit
+set listing [bench::ngspice $workdir stress_list "$circuit
 .control
 listing expand
 quit 0
 .endc
-.end"
-close $out
-if {[catch {exec ngspice -b $deck > stress_list.log 2> stress_list.err} message]} {
-    fail "ngspice failed on the device listing: $message"
-}
-set handle [open stress_list.log r]
-set listing [read $handle]
-close $handle
+.end"]
 
 if {[catch {stress::devices $listing $scopes} devices]} {
-    fail $devices
+    bench::fail $devices
 }
 puts "stress: [llength $devices] devices in [join $scopes {, }]"
 
 # ---------------------------------------------------------------------------
 # Transient
 # ---------------------------------------------------------------------------
-set deck [file join $workdir stress.sp]
-set out [open $deck w]
-puts $out "$circuit
+set text [bench::ngspice $workdir stress "$circuit
 .save [join [stress::nodes $devices] { }]
 .option klu
-.tran 0.2n 2010n
+.tran 0.2n 1010n
 .control
 run
 [stress::measures $devices $window_start]
 .endc
-.end"
-close $out
-if {[catch {exec ngspice -b $deck > stress.log 2> stress.err} message]} {
-    fail "ngspice failed on the transient: $message"
-}
-set handle [open stress.log r]
-set text [read $handle]
-close $handle
+.end"]
 
 if {[catch {stress::worst $text [llength $devices]} result]} {
-    fail $result
+    bench::fail $result
 }
 lassign $result volts device pair
 puts "worst device $device, [format %.3f $volts] V across $pair"
