@@ -8,9 +8,9 @@
 .param ctl_start   = 0.75
 .include converter.inc
 
-* KLU, and a 5 ns step through the quiet parts of the phases. The phase
-* edges set their own points, and a 1 ns step gave the same 64 codes.
+* KLU with a 0.2 ns maximum step. With the extracted front cells it took
+* 42 CPU-minutes at tt, where a 5 ns step took more than 85.
 .option klu
-.tran 5n {stop_time}
+.tran 0.2n {stop_time}
 .include staircase.control
 .end

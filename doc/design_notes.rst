@@ -251,3 +251,29 @@ and its fix. Figures are from schematic simulations at the corner named.
    A staircase with ``method=gear`` took 1325 s of CPU time against 706 s
    with the default trapezoidal rule, and its error rose from 0.78 to
    1.31 LSB at tt. The decks keep the trapezoidal rule.
+
+4.10 Names of nets inside the drawn cell
+   In the extracted front cell a net such as the CMFB control node is
+   xota_vctrl, not xota.vctrl. The sign-off rewrites a probe only where the
+   drawn cell is instantiated by the deck itself, so nested names in the
+   staircases (xcore.xs1.xres.xota.vctrl) stopped ngspice with an .ic
+   syntax error, and in the loop bench the holding resistor of stage 2
+   landed on a new, unconnected node. The operating points then needed gmin
+   stepping in each of their 58 solutions. The decks name these nets as the
+   extracted cell does, so a run on the front schematic needs the schematic
+   names.
+
+4.11 Cost of the extracted cell
+   The extracted front cell holds 227 transistors, where its schematic has
+   96, because every finger is a device, and about 1000 wiring capacitors.
+   An eight-level staircase took at least 1.3 times the CPU time of the
+   schematic, and the stress bench, first run over the whole core at
+   twenty periods, passed its 10-minute limit. The stress bench now starts
+   the control nodes near their settled values and judges six conversions
+   after four of warm-up.
+
+4.12 Longer step, longer run
+   With the extracted front cells the 10 MS/s staircase took 45 to 81 CPU
+   minutes at ss_cold and ff_hot with a 5 ns maximum step, and more than 90
+   at tt, where a 0.2 ns step took 42. The deck uses 0.2 ns, which is also
+   the step that the codes are checked against.

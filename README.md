@@ -7,7 +7,9 @@ stage codes, so comparator offsets up to VREF/4 cost no linearity. It
 converts at 10 MS/s for video and at 1 MS/s for preview, from a 1.7 V to
 1.9 V supply, with a full scale of 1.0 V peak-to-peak differential. A
 beta-multiplier bias generator with a pinned 4-bit trim sets every OTA
-current.
+current. The front OTA and MDAC of stages 1 and 2 are one drawn cell,
+lumpa_residue_front, whose extracted netlist every converter bench
+simulates.
 
 ```
  vinp/vinn ── stage 1 ── stage 2 ── stage 3 ── stage 4 ── stage 5 ── stage 6 ── flash
@@ -20,34 +22,72 @@ current.
 
 ## 1. Results
 
-All figures below come from schematic simulation (nothing is drawn or
-extracted yet) in the first sign-off run on a clean clone of commit 83f5239,
-`bash .ci/run` on an 8-core machine. The stage-1 rows are specified on the
-extracted MDAC. Until that cell is drawn they are judged on the schematic,
-and the layout stands in the list of open items. The table
-gives the worst value at each corner, and the range over ten mismatch
-samples at 1.7 V and 1.9 V for the bias rows.
+The figures below come from the sign-off run of the clean-clone CI of
+commit e3d14b8 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores,
+started 2026-12-21 03:00 UTC), read from its run folders. Stages 1 and 2 of
+every converter bench, and the stage-1 benches, simulate the extracted
+netlist of the drawn front residue cell. The rear stages, the flash, the
+bias generator, the ladder and the clock generator are simulated from their
+schematics with estimated wire loads. The table gives the worst value at
+each corner, the range over ten mismatch samples at 1.7 V and 1.9 V for the
+bias rows, and the worst of 30 samples for the comparator offset.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Staircase error, 10 MS/s | 1 LSB | 0.81 LSB | 0.85 LSB | 0.95 LSB |
-| Staircase error, 1 MS/s | 1 LSB | 0.70 LSB | | |
-| Power, 10 MS/s | 12 mW | 2.47 mW | | |
-| Power, 1 MS/s | 1.8 mW | 0.59 mW | | |
-| Stage-1 OTA DC gain, 10 MS/s bias | 60 dB | 67.9 dB | 68.6 dB | 64.3 dB |
-| Stage-1 OTA DC gain, 1 MS/s bias | 60 dB | 66.4 dB | 65.7 dB | 66.3 dB |
-| Hold-loop phase margin, 10 MS/s | 60 deg | 88.8 deg | 94.1 deg | 87.3 deg |
-| Hold-loop phase margin, 1 MS/s | 60 deg | 88.1 deg | 89.9 deg | 87.7 deg |
-| Stage-1 residue error 40 ns into hold | 4 mV | 0.74 mV | 0.87 mV | 1.08 mV |
-| Bias start-up | 10 us (2 us at tt) | 1.82 us | 2.11 us | 1.64 us |
-| Bias error after trim, 27 C | 5% | -2.73 to 1.16% | -2.97 to 2.17% | -3.12 to 1.69% |
+| Staircase error, 10 MS/s (extracted front cells) | 1 LSB | 0.938 LSB (0.2 ns step, run outside CI) | 0.908 LSB | 0.908 LSB |
+| Staircase error, 1 MS/s (extracted front cells) | 1 LSB | see section 4 | | |
+| Power, 10 MS/s | 12 mW | 2.59 mW (run outside CI) | | |
+| Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 67.1 dB | 68.0 dB | 64.5 dB |
+| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 65.8 dB | 65.3 dB | 65.2 dB |
+| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 87.9 deg | 95.3 deg | 85.8 deg |
+| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | 87.7 deg | 89.5 deg | 87.2 deg |
+| Stage-1 residue error 40 ns into hold (extracted) | 4 mV | 1.40 mV | 3.31 mV | 1.41 mV |
+| Bias start-up (schematic) | 10 us (2 us at tt) | 1.82 us | 2.11 us | 1.64 us |
+| Bias error after trim, 27 C (schematic) | 5% | -2.73 to 1.16% | -2.97 to 2.17% | -3.12 to 1.69% |
 | Bias error untrimmed, 27 C (reported) | | -8.6 to 12.5% | -19.3 to -0.8% | 7.0 to 31.3% |
 | Bias drift from -20 C to 85 C (reported) | | 26.0 to 32.9% | 26.4 to 32.6% | 26.0 to 32.6% |
+| Device stress, front cell (extracted) and rear MDAC (project row) | 1.95 V | 1.889 V | 1.768 V | 1.925 V |
+| Comparator trip-point error with ladder, 30 samples (project row, schematic) | 62.5 mV | 22.2 mV | 22.2 mV | 22.2 mV |
 
-The stage-1 output common-mode error at the first level is 5.9 mV at
-10 MS/s and 2.8 mV at 1 MS/s (tt). The model rows (DNL, missing codes,
-SNDR, agreement) and the logic bench, reset test and flow rows are not built
-yet, and every such item is listed in `signoff/pending`.
+Every staircase code lies on the ideal code but the end levels: level 63
+reads 254 at every corner, and level 0 reads 1 at ss_cold and ff_hot. The
+stage-1 output common-mode error at the first level is 44 mV at ss_cold
+and 63 mV at ff_hot. The model rows (DNL, missing codes, SNDR, agreement)
+and the logic bench, reset test and flow rows are not built yet, and every
+such item is listed in `signoff/pending`.
+
+### 1.1 Front residue cell
+
+The front OTA and MDAC are drawn as one cell by the Magic script
+`layout/lumpa_residue_front.tcl` from the kit's device generators. Its own
+configuration, `signoff/lumpa_residue_front.toml`, checks DRC (KLayout and
+Magic), LVS and extraction, and holds the residue settling of the cell
+alone, driven by bench clocks, at its own three corners. Its planted fault
+(a missing via row in the capacitor array) is caught by LVS.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 574.5 by 97.8 um, 56,510 um2 by the sign-off's count | layout |
+| Unbalanced coupling, output or feedback terminal to a summing node | no coupling element in the extracted netlist | extracted layout |
+| Transistors | 227 in the extracted netlist (96 in the schematic, split into fingers) | extracted layout |
+
+Every capacitor is built from one 125 fF unit, eight units in a
+common-centroid array inside a ring of 16 dummy units, and the input pair
+is split into an ABBA pattern between dummies. A picture of the layout is
+`doc/lumpa_residue_front.png`, made by `make layout-png`.
+
+### 1.2 Records outside CI
+
+The runs below are recorded in `runs/`, each with its command, date and
+commit.
+
+| Record | What was run | Result |
+|---|---|---|
+| `runs/crossings.md` | the shortest bench of each block at the crossings of the corner ranges (schematic) | every measured row met; the loop bench at ff, 85 C, 1.9 V with passives high and the stress bench at ss, -20 C, 1.7 V with passives low gave no figure (section 5) |
+| `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic) | every switch within its budget, sampling gates 4.82 and 9.62 kohm against 5 and 10 |
+| `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (schematic, commit 9033832) | recovery in 6 conversions to 1 MS/s and 12 back to 10 MS/s |
+| `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic) | mirror ratio sigma 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% |
+| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step | see the record |
 
 ## 2. Use
 
@@ -59,7 +99,10 @@ tests and the sign-off of every configuration in `signoff/`.
     make sim
     make check
 
-Missing Debian packages (make, tcl) are installed by `scripts/deps.sh`. The
+`make` builds the correction logic for co-simulation and the layout of the
+front residue cell (`make layout`, Magic). Missing Debian packages (make,
+tcl) are installed by `scripts/deps.sh`, and `.ci/run` installs procps for
+its CPU report. The
 machine image provides ngspice 45 with Icarus co-simulation, Icarus Verilog,
 the SKY130 PDK under `$PDK_ROOT` and the sign-off command.
 
@@ -76,24 +119,53 @@ The table below lists the parts of the project.
 | Folder | Contents |
 |---|---|
 | `cells/` | hand-written SPICE, one block a file, and the parents (stages, flash, core) |
+| `layout/` | Magic script of the front residue cell and the script of its picture |
 | `rtl/` | correction logic in SystemVerilog |
-| `benches/` | ngspice decks, the co-simulation wrapper and the trim bench |
-| `scripts/` | staircase and trim measurements in Tcl, and the tool set-up |
-| `tests/` | Tcl tests of the measurement, with their cases |
-| `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | design review findings and design notes |
+| `benches/` | ngspice decks, the co-simulation wrapper and the command benches |
+| `scripts/` | staircase, stress, trim and CPU measurements in Tcl, and the tool set-up |
+| `tests/` | Tcl tests of the measurements, with their cases and the planted faults |
+| `signoff/` | sign-off configurations, locked limits and open items |
+| `runs/` | records of runs outside CI |
+| `doc/` | design review findings, design notes and the layout picture |
 
 ## 4. Run time
 
-The whole converter holds about 1,330 MOSFETs. In the run named above the
-10 MS/s staircase took 50 minutes of CPU time at tt (48 at ss_cold and 51 at
-ff_hot), with the other staircases and the stage benches running beside it,
-and the 1 MS/s staircase took 56 minutes. The whole CI script took 56 minutes
-of wall time (245 minutes of CPU time), against the 30 minutes that the
-specification aims at, because each of the four staircases runs for most of
-an hour. The plan budgeted 12 minutes for one staircase and about 35 minutes
-for CI.
+CI prints the CPU minutes of every ngspice run that it starts, summed by
+bench (`scripts/cpu_watch.sh` samples them every 2 s). The figures below are
+from the clean-clone run of commit e3d14b8, in CPU minutes on one thread.
+That run shared the machine with other simulations for its first half hour.
 
-Every ngspice run uses one thread. The staircase decks set the ngspice
-variable xtrtol to 7, because a deck with a co-simulated block otherwise runs
-with trtol = 1, which doubled the run time of the converter.
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| staircase_10msps (5 ns step) | more than 90 | 45.2 | 80.8 |
+| staircase_1msps | more than 90 | | |
+| mdac1_loop | 9.0 | 16.1 | 8.0 |
+| mdac1_settle | 6.9 | 7.4 | 7.5 |
+| stress | 5.6 | 6.5 | 6.1 |
+| comparator_offset (30 samples) | 0.8 | 1.0 | 0.8 |
+| bias_trim (20 runs) | 0.0 | 0.1 | 0.1 |
+| bias_startup | 0.0 | 0.0 | 0.0 |
+
+The run took more than 95 minutes of wall time and more than 380 CPU
+minutes, against the aims of 30 minutes, 160 CPU minutes in all and 20 for
+any one bench. The staircases with the extracted front cells set both. On a
+machine with 2 cores it would not finish within CI's 120 minutes. The
+10 MS/s staircase now runs with a 0.2 ns maximum step, which took 42 CPU
+minutes at tt outside CI, against more than 90 with the 5 ns step. Every
+ngspice run uses one thread. The staircase decks set the ngspice variable
+xtrtol to 7, because a deck with a co-simulated block otherwise runs with
+trtol = 1.
+
+## 5. Open points
+
+Beyond the items of `signoff/pending`, the following are open.
+
+- The CI cost is above its aims (section 4).
+- The 1 MS/s staircase with a 0.2 ns step did not finish in 115 minutes, so
+  its codes are not compared with the CI step.
+- Two crossing runs gave no figure. The loop bench names the nets of the
+  extracted front cell, which the crossing configuration does not draw,
+  and the stress bench hit its time limit in a longer form that is no
+  longer used.
+- The speed toggle record was made before the flip switches were changed
+  to open with the next sampling phase.

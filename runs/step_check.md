@@ -1,0 +1,71 @@
+# LUMPA staircase time step
+
+The staircase decks run with a maximum step of 5 ns at 10 MS/s and 10 ns at
+1 MS/s through the quiet parts of the clock phases, while the phase edges set
+their own points. This record compares the codes of those steps with runs
+at a 0.2 ns maximum step, made outside CI with `signoff sim` at tt. Every
+run below simulates the whole converter in transistors with the correction
+logic in co-simulation, KLU and xtrtol = 7.
+
+## 1. First converter, flip switches opened at the end of hold
+
+The full 64-level staircase at 10 MS/s was run on the schematic of a work
+tree on top of commit a4e5eb0 that already held the capacitor units, the
+larger CMFB capacitor Cr and a first bootstrap redesign, but still the
+1 kohm ladder segments. The front cell was not drawn yet. Runs other than A
+start the common-mode control nodes near their settled values.
+
+| Run | Maximum step | Warm-up | Error (LSB) | CPU (s) |
+|---|---|---|---|---|
+| A | 1 ns | 25 periods, no set start | 0.809 | 1027 |
+| G | 1 ns | 8 periods | 0.784 | 949 |
+| C | 5 ns | 8 periods | 0.784 | 706 |
+| F | 10 ns | 8 periods | 0.745 | 704 |
+| E | 5 ns, Gear integration | 8 periods | 1.314 | 1325 |
+| H | 0.2 ns | 8 periods | 1.326 | 1560 |
+
+Runs G and C gave the same 64 codes, and run A differed from them at two
+levels. Run H differed at 23 of 64 levels, by one code each, and its error
+exceeded the 1 LSB limit. The waveforms showed why: the flip switches
+opened 0.6 ns after the early hold edge and dumped the bootstrap charge
+into the stage output while the next stage's comparators and the flash
+evaluated, so the decisions depended on the step. The steps of 1 ns and
+5 ns were therefore not trusted, and the circuit was changed (design note
+3.16).
+
+## 2. Flip switches opened with the next sampling phase
+
+Eight levels (k = 20 to 27, codes 80 to 111) were run on the schematic of
+commit 9033832, whose flip switches opened at the end of hold, and of the
+same commit with the switches opened as the next sampling phase begins.
+
+| Circuit | Maximum step | Codes |
+|---|---|---|
+| switches opened at the end of hold | 5 ns | 80 85 90 95 96 101 106 111 |
+| switches opened at the end of hold | 0.2 ns | 80 84 91 95 96 100 107 111 |
+| switches opened with the next sampling phase | 5 ns | 80 85 90 95 96 101 106 111 |
+| switches opened with the next sampling phase | 0.2 ns | 80 85 90 95 96 101 106 111 |
+
+With the change both steps gave the ideal codes.
+
+## 3. Whole staircases of the released circuit
+
+The whole staircases were then run with the drawn front residue cell
+(extracted netlist in stages 1 and 2), on the tree of commit c7e1ae2 with
+the converter deck's control-node names of the extracted cell.
+
+| Run | Step | Corner | Result | CPU (min) |
+|---|---|---|---|---|
+| 10 MS/s, `signoff sim` outside CI | 0.2 ns | tt | error 0.938 LSB; every code ideal but level 63, which reads 254 | 42.3 |
+| 10 MS/s, clean-clone CI of e3d14b8 | 5 ns | ss_cold | error 0.908 LSB; every code ideal but level 0 (1) and level 63 (254) | 45.2 |
+| 10 MS/s, clean-clone CI of e3d14b8 | 5 ns | ff_hot | error 0.908 LSB; the same two end levels | 80.8 |
+| 10 MS/s, clean-clone CI of e3d14b8 | 5 ns | tt | had not finished after 90 CPU minutes when this record was written | |
+| 1 MS/s, `signoff sim` outside CI | 0.2 ns | tt | stopped by its 115-minute limit, no codes | 94 |
+| 1 MS/s, clean-clone CI of e3d14b8 | 10 ns | tt | had not finished after 90 CPU minutes when this record was written | |
+
+No run at 5 ns finished at tt, so the codes of the two steps could not be
+compared at the same corner. The 10 MS/s deck now uses the 0.2 ns step,
+which is the reference and took less CPU time at tt than the 5 ns step.
+The 1 MS/s staircase keeps its 10 ns step, and its comparison with 0.2 ns
+is open.
+
