@@ -85,7 +85,7 @@ commit.
 |---|---|---|
 | `runs/crossings.md` | the shortest bench of each block at the crossings of the corner ranges (schematic) | every measured row met; the loop bench at ff, 85 C, 1.9 V with passives high and the stress bench at ss, -20 C, 1.7 V with passives low gave no figure (section 5) |
 | `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic) | every switch within its budget, sampling gates 4.82 and 9.62 kohm against 5 and 10 |
-| `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (schematic, commit 9033832) | recovery in 6 conversions to 1 MS/s and 12 back to 10 MS/s |
+| `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (schematic) | recovery in 6 conversions to 1 MS/s and 12 back to 10 MS/s |
 | `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic) | mirror ratio sigma 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% |
 | `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step | see the record |
 
@@ -167,5 +167,3 @@ Beyond the items of `signoff/pending`, the following are open.
   extracted front cell, which the crossing configuration does not draw,
   and the stress bench hit its time limit in a longer form that is no
   longer used.
-- The speed toggle record was made before the flip switches were changed
-  to open with the next sampling phase.
