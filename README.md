@@ -24,7 +24,9 @@ simulates.
 
 The figures below come from the sign-off run of the clean-clone CI of
 commit e3d14b8 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores,
-started 2026-12-21 03:00 UTC), read from its run folders. Stages 1 and 2 of
+started 2026-12-21 03:00 UTC), read from its run folders. The run had
+not ended when this was written (section 4), so the verdict of its
+sign-off is not given here. Stages 1 and 2 of
 every converter bench, and the stage-1 benches, simulate the extracted
 netlist of the drawn front residue cell. The rear stages, the flash, the
 bias generator, the ladder and the clock generator are simulated from their
@@ -34,9 +36,10 @@ bias rows, and the worst of 30 samples for the comparator offset.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Staircase error, 10 MS/s (extracted front cells) | 1 LSB | 0.938 LSB (0.2 ns step, run outside CI) | 0.908 LSB | 0.908 LSB |
-| Staircase error, 1 MS/s (extracted front cells) | 1 LSB | see section 4 | | |
-| Power, 10 MS/s | 12 mW | 2.59 mW (run outside CI) | | |
+| Staircase error, 10 MS/s (extracted front cells) | 1 LSB | 0.908 LSB (0.938 LSB with a 0.2 ns step, run outside CI) | 0.908 LSB | 0.908 LSB |
+| Staircase error, 1 MS/s (extracted front cells) | 1 LSB | not finished in this run (section 4) | | |
+| Power, 10 MS/s | 12 mW | 2.59 mW | | |
+| Power, 1 MS/s | 1.8 mW | not finished in this run; 0.56 mW from VDD in the speed toggle record | | |
 | Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 67.1 dB | 68.0 dB | 64.5 dB |
 | Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 65.8 dB | 65.3 dB | 65.2 dB |
 | Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 87.9 deg | 95.3 deg | 85.8 deg |
@@ -137,8 +140,8 @@ That run shared the machine with other simulations for its first half hour.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| staircase_10msps (5 ns step) | more than 90 | 45.2 | 80.8 |
-| staircase_1msps | more than 90 | | |
+| staircase_10msps (5 ns step) | 104.6 | 45.2 | 80.8 |
+| staircase_1msps | more than 108, unfinished at 04:50 | | |
 | mdac1_loop | 9.0 | 16.1 | 8.0 |
 | mdac1_settle | 6.9 | 7.4 | 7.5 |
 | stress | 5.6 | 6.5 | 6.1 |
@@ -146,12 +149,15 @@ That run shared the machine with other simulations for its first half hour.
 | bias_trim (20 runs) | 0.0 | 0.1 | 0.1 |
 | bias_startup | 0.0 | 0.0 | 0.0 |
 
-The run took more than 95 minutes of wall time and more than 380 CPU
-minutes, against the aims of 30 minutes, 160 CPU minutes in all and 20 for
-any one bench. The staircases with the extracted front cells set both. On a
-machine with 2 cores it would not finish within CI's 120 minutes. The
+The run had not finished after 110 minutes of wall time and more than
+430 CPU minutes, when the 1 MS/s staircase was the last bench still
+running, so its verdict was not seen. The aims are 30 minutes of wall
+time, 160 CPU minutes in all and 20 for any one bench, and all three are
+missed. The staircases with the extracted front cells set the cost, and a
+machine with 2 cores would not finish within CI's 120 minutes. The
 10 MS/s staircase now runs with a 0.2 ns maximum step, which took 42 CPU
-minutes at tt outside CI, against more than 90 with the 5 ns step. Every
+minutes at tt outside CI, against 104.6 with the 5 ns step, and the 5 ns
+step moved the code of level 0 (`runs/step_check.md`). Every
 ngspice run uses one thread. The staircase decks set the ngspice variable
 xtrtol to 7, because a deck with a co-simulated block otherwise runs with
 trtol = 1.

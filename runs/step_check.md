@@ -59,13 +59,13 @@ the converter deck's control-node names of the extracted cell.
 | 10 MS/s, `signoff sim` outside CI | 0.2 ns | tt | error 0.938 LSB; every code ideal but level 63, which reads 254 | 42.3 |
 | 10 MS/s, clean-clone CI of e3d14b8 | 5 ns | ss_cold | error 0.908 LSB; every code ideal but level 0 (1) and level 63 (254) | 45.2 |
 | 10 MS/s, clean-clone CI of e3d14b8 | 5 ns | ff_hot | error 0.908 LSB; the same two end levels | 80.8 |
-| 10 MS/s, clean-clone CI of e3d14b8 | 5 ns | tt | had not finished after 90 CPU minutes when this record was written | |
+| 10 MS/s, clean-clone CI of e3d14b8 | 5 ns | tt | error 0.908 LSB; the same as the 0.2 ns run but level 0, which reads 1 against 0 | 104.6 |
 | 1 MS/s, `signoff sim` outside CI | 0.2 ns | tt | stopped by its 115-minute limit, no codes | 94 |
 | 1 MS/s, clean-clone CI of e3d14b8 | 10 ns | tt | had not finished after 90 CPU minutes when this record was written | |
 
-No run at 5 ns finished at tt, so the codes of the two steps could not be
-compared at the same corner. The 10 MS/s deck now uses the 0.2 ns step,
-which is the reference and took less CPU time at tt than the 5 ns step.
+At tt the 5 ns step moved one code against the 0.2 ns step (level 0), so
+the 5 ns step was wrong for the extracted cell. The 10 MS/s deck now uses
+the 0.2 ns step, which also took less than half the CPU time.
 The 1 MS/s staircase keeps its 10 ns step, and its comparison with 0.2 ns
 is open.
 
