@@ -66,13 +66,18 @@ The front OTA and MDAC are drawn as one cell by the Magic script
 configuration, `signoff/lumpa_residue_front.toml`, checks DRC (KLayout and
 Magic), LVS and extraction, and holds the residue settling of the cell
 alone, driven by bench clocks, at its own three corners. Its planted fault
-(a missing via row in the capacitor array) is caught by LVS.
+(a missing via row in the capacitor array) is caught by LVS. Its whole
+sign-off, `signoff run signoff/lumpa_residue_front.toml` on the final
+layout in the work tree at 04:51 UTC, ended with SIGNOFF PASS, and the
+figures of the table below come from that run.
 
 | Figure | Value | Source |
 |---|---|---|
 | Size | 574.5 by 97.8 um, 56,510 um2 by the sign-off's count | layout |
 | Unbalanced coupling, output or feedback terminal to a summing node | no coupling element in the extracted netlist | extracted layout |
 | Transistors | 227 in the extracted netlist (96 in the schematic, split into fingers) | extracted layout |
+| Wiring capacitance | 3,470 fF | extracted layout |
+| Residue error of the cell alone, 40 ns into hold | 0.87 to 1.16 mV over the three corners | extracted layout |
 
 Every capacitor is built from one 125 fF unit, eight units in a
 common-centroid array inside a ring of 16 dummy units, and the input pair
