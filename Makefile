@@ -7,7 +7,7 @@ COSIM   := $(BUILD)/rtl/lumpa_cosim.vvp
 
 .PHONY: all deps rtl sim test check clean
 
-all: rtl layout
+all: rtl extracted
 
 # ---------------------------------------------------------------------------
 # Tools
@@ -29,7 +29,7 @@ $(COSIM): benches/lumpa_cosim.sv rtl/lumpa_correct.sv | deps
 # ---------------------------------------------------------------------------
 # Main run: typical 10 MS/s staircase
 # ---------------------------------------------------------------------------
-sim: rtl layout
+sim: rtl extracted
 	signoff sim signoff/lumpa.toml staircase_10msps --corner tt --out $(BUILD)/signoff/sim
 	@cat $(BUILD)/signoff/sim/spec/staircase_10msps/tt/post.log
 
@@ -39,7 +39,7 @@ sim: rtl layout
 test: deps
 	tclsh tests/all.tcl
 
-check: rtl layout test
+check: rtl extracted test
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -57,7 +57,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := $(BUILD)/layout/lumpa_residue_front.gds
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extracted
 
 layout:
 	@mkdir -p $(BUILD)/layout
@@ -65,6 +65,16 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lumpa_residue_front.tcl \
 	    < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	@test -s $(LAYOUT) || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# Magic's netlist of the cell, matched to the schematic's names by signoff,
+# with the fingers of each transistor merged into one line (m = fingers),
+# which both front stages simulate (extracted = in the configurations).
+EXTRACTED := $(BUILD)/extracted/lumpa_residue_front.merged.spice
+
+extracted: layout
+	@rm -f $(BUILD)/extracted/lumpa_residue_front.spice $(EXTRACTED)
+	signoff extract signoff/lumpa_residue_front.toml lumpa_residue_front
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/lumpa_residue_front.spice $(EXTRACTED)
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/lumpa_residue_front.png

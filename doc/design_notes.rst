@@ -277,3 +277,17 @@ and its fix. Figures are from schematic simulations at the corner named.
    minutes at ss_cold and ff_hot with a 5 ns maximum step, and more than 90
    at tt, where a 0.2 ns step took 42. The deck uses 0.2 ns, which is also
    the step that the codes are checked against.
+
+4.13 Fingers simulated as devices
+   Magic writes each finger of a drawn transistor as a device of its own,
+   so each front cell held 225 MOSFETs against 85 distinct devices. The
+   converter benches now simulate the project's own netlist of the cell
+   (``extracted =`` in both configurations): Magic's netlist with the
+   fingers of each device merged into one line with m = fingers, the
+   finger's own width and length, and its diffusion areas and perimeters
+   averaged per finger and oriented to the line's drain and source, so
+   that every net keeps its junction capacitance (``make extracted``,
+   ``scripts/merge_fingers.tcl``). Every wiring capacitor is kept, and the
+   sign-off's extraction check matches the netlist to the schematic. The
+   typical 10 MS/s staircase at a 0.2 ns step then took 25.7 CPU minutes
+   where it took 42, and gave the same error, 0.938 LSB.
