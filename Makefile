@@ -73,7 +73,7 @@ EXTRACTED := $(BUILD)/extracted/lumpa_residue_front.merged.spice
 
 extracted: layout
 	@rm -f $(BUILD)/extracted/lumpa_residue_front.spice $(EXTRACTED)
-	signoff extract signoff/lumpa_residue_front.toml lumpa_residue_front
+	signoff extract -D front_netlist= signoff/lumpa_residue_front.toml lumpa_residue_front
 	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/lumpa_residue_front.spice $(EXTRACTED)
 
 layout-png: layout
@@ -94,7 +94,7 @@ CROSS_RUNS    := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSS_BENCHES),
 .PHONY: crossings crossing-runs switch-sweep speed-toggle
 
 # two simulations at a time
-crossings: rtl
+crossings: rtl extracted
 	rm -rf $(RUNS_OUT)/crossings
 	$(MAKE) -j2 crossing-runs
 	tclsh scripts/run_record.tcl crossings runs/crossings.md $(RUNS_OUT)/crossings/*
@@ -104,11 +104,11 @@ crossing-runs: $(CROSS_RUNS)
 $(RUNS_OUT)/crossings/%/status.txt:
 	sh scripts/run_bench.sh $(RUNS_CONFIG) $(basename $*) $(subst .,,$(suffix $*)) $(@D)
 
-switch-sweep:
+switch-sweep: extracted
 	sh scripts/run_bench.sh $(RUNS_CONFIG) switch_sweep ss_cold $(RUNS_OUT)/switch_sweep
 	tclsh scripts/run_record.tcl switch_sweep runs/switch_sweep.md $(RUNS_OUT)/switch_sweep
 
-speed-toggle: rtl
+speed-toggle: rtl extracted
 	sh scripts/run_bench.sh $(RUNS_CONFIG) speed_toggle tt $(RUNS_OUT)/speed_toggle
 	tclsh scripts/run_record.tcl speed_toggle runs/speed_toggle.md $(RUNS_OUT)/speed_toggle
 

@@ -132,7 +132,7 @@ awrite [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_error] [c7 c6 c5 c4 c3
 .save c7 c6 c5 c4 c3 c2 c1 c0 valid error i(vdd)
 .save xcore.r1p xcore.r1n xcore.tap4
 
-.option klu
+.option klu pivrel=0.1
 .tran 5n {stop_time}
 
 * ---------------------------------------------------------------------------

@@ -8,9 +8,9 @@
 .param ctl_start   = 0.75
 .include converter.inc
 
-* KLU with a 0.2 ns maximum step. With the extracted front cells it took
-* 42 CPU-minutes at tt, where a 5 ns step took more than 85.
-.option klu
+* KLU with a 0.2 ns maximum step and a pivot threshold of 0.1 (design note
+* 4.14). A 1 ns step moved the code of level 0 against 0.2 ns.
+.option klu pivrel=0.1
 .tran 0.2n {stop_time}
 .include staircase.control
 .end

@@ -10,7 +10,10 @@
 .param ctl_start   = 0.64
 .include converter.inc
 
-.option klu
+* KLU with a pivot threshold of 0.1: with the default of 0.001 the solves
+* through the long quiet phases were too inexact for Newton, whose
+* iterations per time point rose about fivefold (design note 4.14).
+.option klu pivrel=0.1
 .tran 10n {stop_time}
 .include staircase.control
 .end

@@ -291,3 +291,22 @@ and its fix. Figures are from schematic simulations at the corner named.
    sign-off's extraction check matches the netlist to the schematic. The
    typical 10 MS/s staircase at a 0.2 ns step then took 25.7 CPU minutes
    where it took 42, and gave the same error, 0.938 LSB.
+
+4.14 Inexact KLU solves at longer steps
+   With the extracted front cell, an eight-warm-up, four-level staircase
+   at 10 MS/s took 114,653 Newton iterations with a 1 ns maximum step and
+   47,674 with 0.2 ns, about 12 iterations for each attempted time point
+   against 4. The 1 MS/s staircase was worse: after its first conversions
+   the step fell to 0.15 ns for whole phases, with 60,000 iterations for
+   each microsecond, although every node moved by microvolts. The same
+   deck with the Sparse solver took 29,089 iterations at 1 ns, so the
+   solutions themselves were the cause: at a long step the C/h terms no
+   longer dominate the diagonal of nodes held only by off transistors,
+   and KLU's default pivot threshold (pivrel = 0.001) left errors above
+   the 1 uV convergence bound. With ``pivrel=0.1`` KLU took 29,417
+   iterations at 1 ns, and a 1 MS/s deck over 3.5 conversions 19,628
+   iterations at 10 ns (3.5 CPU minutes) where it took 142,441 at 2 ns
+   (23.7). At 0.2 ns the threshold changed neither the codes nor the
+   count (46,176 iterations). Both staircases and the speed toggle set it.
+   The 1 ns step still moved the code of level 0 (1 against 0), so the
+   10 MS/s staircase keeps 0.2 ns.

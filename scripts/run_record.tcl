@@ -53,6 +53,31 @@ proc run_info {folder} {
         status [read_text [file join $folder status.txt]] rows $rows log $log]
 }
 
+# Whether the runs simulated the drawn front cell: signoff writes the
+# source of each cell into the cells file of every run.
+proc front_source {infos} {
+    set sources {}
+    foreach info $infos {
+        foreach path [glob -nocomplain [file join [dict get $info folder] sim spec * * cells.spice]] {
+            set text [read_text $path]
+            if {[regexp {lumpa_residue_front, extracted by} $text]} {
+                lappend sources extracted
+            } elseif {[regexp {subckt lumpa_residue_front} $text]} {
+                lappend sources schematic
+            }
+        }
+    }
+    set sources [lsort -unique $sources]
+    if {$sources eq "extracted"} {
+        return "Every figure comes from transistors: the front residue cell of stages 1
+and 2 from its extracted layout, every other block from its schematic."
+    }
+    if {$sources eq "schematic" || $sources eq ""} {
+        return "Every figure comes from the schematic in transistors."
+    }
+    return "The runs mixed the extracted and the schematic front residue cell."
+}
+
 # Lines of a bench's logs that start with a tag, without the tag
 proc tagged_lines {folder tag} {
     set lines {}
@@ -185,7 +210,7 @@ The locked corners pair slow transistors with high passives, low supply and
 cold, and fast transistors with low passives, high supply and heat. The
 specification's ranges also allow the crossings below, at which the
 shortest bench of each block was run once outside CI by `make crossings`.
-Every figure comes from the schematic in transistors.
+[front_source $infos]
 
 ## 1. Crossings
 
@@ -323,8 +348,8 @@ The speed pin scales the OTA bias between 10 MS/s and 1 MS/s, and a change
 takes effect once the bias and the common-mode feedback have settled. This
 record gives that time in conversions, from one run of the whole converter
 in transistors (cells/lumpa_core.spice) at tt with the correction logic in
-co-simulation, made outside CI by `make speed-toggle`. Every figure comes
-from the schematic.
+co-simulation, made outside CI by `make speed-toggle`.
+[front_source $infos]
 
 ## 1. Sequence
 
