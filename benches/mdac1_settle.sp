@@ -80,6 +80,13 @@ x2 vdd 0 r1p r1n r2p r2n vrefp vrefn tap4 vcmi tap5 tap3 ib2
 cload3p r2p 0 250f
 cload3n r2n 0 250f
 
+* Start the CMFB control nodes near their settled value and the residues
+* at the common mode, as the converter decks do. Without this the operating
+* point of the extracted cells at ss_cold failed gmin and source stepping
+* (design note 4.15).
+.ic v(x1.xres.xota_vctrl)=0.75 v(x2.xres.xota_vctrl)=0.75
+.ic v(r1p)=0.9 v(r1n)=0.9 v(r2p)=0.9 v(r2n)=0.9
+
 .save r1p r1n vrefp vrefn
 
 * A 1 ns step lets the StrongARM comparators resolve wrongly.

@@ -310,3 +310,14 @@ and its fix. Figures are from schematic simulations at the corner named.
    count (46,176 iterations). Both staircases and the speed toggle set it.
    The 1 ns step still moved the code of level 0 (1 against 0), so the
    10 MS/s staircase keeps 0.2 ns.
+
+4.15 Operating point of the settling bench
+   With the merged netlist of the front cells, the operating point of
+   mdac1_settle at ss_cold failed dynamic and true gmin stepping and source
+   stepping, and ngspice fell back on a transient operating point. With a
+   KLU pivot threshold of 0.1 that fallback ended with both stage-1
+   outputs near 1.65 V and a residue error of 496 mV, and with the
+   default threshold the run took more than 20 CPU minutes. The bench now
+   sets the CMFB control nodes and the residues as the converter decks do,
+   after which dynamic gmin stepping completes. The converter decks keep
+   the threshold of 0.1, and this bench the default.

@@ -155,9 +155,11 @@ table gives each case with its severity, fix and cover, as in section 1.
      - Each staircase took about 50 CPU-min and the first clean-clone CI
        270 CPU-min, more than a 2-core machine finishes in 120 minutes.
      - serious
-     - KLU, a 5 ns quiet-phase step (10 ns at 1 MS/s), a CMFB whose Cr is
-       twice Cc, and eight warm-up periods from control nodes set near
-       their settled value.
+     - KLU with a pivot threshold of 0.1 (design note 4.14), a 0.2 ns
+       step at 10 MS/s and 10 ns at 1 MS/s, a CMFB whose Cr is twice Cc,
+       eight warm-up periods from control nodes set near their settled
+       value, and the front cell's fingers merged in its extracted
+       netlist (design note 4.13).
      - CPU minutes of each bench in the README, from the clean-clone CI
        run
    * - S3, D3

@@ -174,7 +174,12 @@ proc figure_table {infos} {
             lappend rows [list $bench $corner $about $worst $limit $unit $status]
             if {[string match missed* $status] && ![string match *stretch* $status]} {
                 lappend misses "$bench at $corner misses its row: $worst $unit against $limit ($about)"
+            } elseif {![string match met* $status] && ![string match *stretch* $status]} {
+                lappend misses "$bench at $corner gave no figure for its row ($status): $about"
             }
+        }
+        if {[dict get $info status] ne "0"} {
+            lappend misses "$bench at $corner ended with exit status [dict get $info status]: [failure $info]"
         }
     }
     return [list [table {Bench Corner Row Figure Limit Unit Status} $rows] $misses]
