@@ -321,3 +321,17 @@ and its fix. Figures are from schematic simulations at the corner named.
    sets the CMFB control nodes and the residues as the converter decks do,
    after which dynamic gmin stepping completes. The converter decks keep
    the threshold of 0.1, and this bench the default.
+
+4.16 Staircase at ss_cold with the 0.2 ns step
+   The first 10 MS/s staircases at ss_cold with the 0.2 ns step (clean-clone
+   CI runs of commits 3ba8074 and e953199) read levels 5, 9, 13, 17 and 21
+   one code low (20 for 21, 36 for 37, and so on) and levels 30 and 46 one
+   code high, an error of 1.108 LSB against the 1 LSB limit. The same deck
+   with Magic's unmerged netlist of the front cells, run with `signoff sim`
+   outside CI, gave 1.126 LSB with the same low levels, so the merge of
+   the fingers is not the cause. The earlier CI run at ss_cold with a 5 ns
+   step gave 0.908 LSB, so that step hid the error. The low levels all lie
+   below stage 1's lower threshold (codes 21 to 85, D1 = -1), where the
+   residue seems to come out about half an LSB low at the slow, cold,
+   1.7 V corner; the DAC path to VREFP in that branch is the first suspect.
+   Not fixed yet: the row is listed in signoff/pending.

@@ -203,6 +203,17 @@ table gives each case with its severity, fix and cover, as in section 1.
      - Every capacitor is built from one 125 fF unit, eight units in a
        common-centroid array inside a ring of dummies.
      - LVS of lumpa_residue_front
+   * - S8
+     - With the 0.2 ns step the 10 MS/s staircase at ss_cold reads levels
+       5, 9, 13, 17 and 21 one code low and levels 30 and 46 one code
+       high, 1.108 LSB against 1 (1.126 LSB with the unmerged front cells;
+       the 5 ns step had hidden it). With the merged front cells the stress
+       and settling decks at ss_cold failed their operating points.
+     - serious
+     - Open. The settling bench now starts its control nodes as the
+       converter decks do (design note 4.15); the staircase (design note
+       4.16) and the stress deck at ss_cold are listed in signoff/pending.
+     - staircase_10msps and stress at ss_cold in every sign-off run
    * - C4
      - The flip switches opened 0.6 ns after the early hold edge and dumped
        the bootstrap charge into the output while the next stage's

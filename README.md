@@ -23,41 +23,37 @@ simulates.
 ## 1. Results
 
 The figures below come from the sign-off run of the clean-clone CI of
-commit e3d14b8 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores,
-started 2026-12-21 03:00 UTC), read from its run folders. The run had
-not ended when this was written (section 4), so the verdict of its
-sign-off is not given here. Stages 1 and 2 of
-every converter bench, and the stage-1 benches, simulate the extracted
-netlist of the drawn front residue cell. The rear stages, the flash, the
-bias generator, the ladder and the clock generator are simulated from their
-schematics with estimated wire loads. The table gives the worst value at
-each corner, the range over ten mismatch samples at 1.7 V and 1.9 V for the
-bias rows, and the worst of 30 samples for the comparator offset.
+commit e953199 (`bash .ci/run` in a fresh clone with an empty HOME and a
+copy of the shared documents beside it, 8 cores, started 2026-12-21 10:22
+UTC), read from its run folders and its report. Its verdict was
+SIGNOFF OPEN for lumpa.toml (every failed item on the pending list) and SIGNOFF PASS for lumpa_residue_front.toml, and .ci/run ended with 90 passed, 0 failed. Stages 1 and 2 of every converter bench, and the stage-1
+benches, simulate the extracted netlist of the drawn front residue cell,
+with the fingers of each transistor merged (section 1.1). The rear stages,
+the flash, the bias generator, the ladder and the clock generator are
+simulated from their schematics with estimated wire loads. The table gives
+the worst value at each corner, the range over ten mismatch samples at
+1.7 V and 1.9 V for the bias rows, and the worst of 30 samples for the
+comparator offset.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Staircase error, 10 MS/s (extracted front cells) | 1 LSB | 0.908 LSB (0.938 LSB with a 0.2 ns step, run outside CI) | 0.908 LSB | 0.908 LSB |
-| Staircase error, 1 MS/s (extracted front cells) | 1 LSB | not finished in this run (section 4) | | |
+| Staircase error, 10 MS/s (extracted front cells) | 1 LSB | 0.938 LSB | 1.108 LSB, MISSED (pending) | 0.908 LSB |
+| Staircase error, 1 MS/s (extracted front cells) | 1 LSB | 0.908 LSB | | |
 | Power, 10 MS/s | 12 mW | 2.59 mW | | |
-| Power, 1 MS/s | 1.8 mW | not finished in this run; 0.56 mW from VDD in the speed toggle record | | |
-| Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 67.1 dB | 68.0 dB | 64.5 dB |
-| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 65.8 dB | 65.3 dB | 65.2 dB |
-| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 87.9 deg | 95.3 deg | 85.8 deg |
-| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | 87.7 deg | 89.5 deg | 87.2 deg |
+| Power, 1 MS/s | 1.8 mW | 0.59 mW | | |
+| Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 67.4 dB | 68.0 dB | 64.5 dB |
+| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 65.9 dB | 65.3 dB | 65.3 dB |
+| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 88.0 deg | 95.2 deg | 85.8 deg |
+| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | 87.7 deg | 89.6 deg | 87.1 deg |
 | Stage-1 residue error 40 ns into hold (extracted) | 4 mV | 1.40 mV | 3.31 mV | 1.41 mV |
 | Bias start-up (schematic) | 10 us (2 us at tt) | 1.82 us | 2.11 us | 1.64 us |
-| Bias error after trim, 27 C (schematic) | 5% | -2.73 to 1.16% | -2.97 to 2.17% | -3.12 to 1.69% |
-| Bias error untrimmed, 27 C (reported) | | -8.6 to 12.5% | -19.3 to -0.8% | 7.0 to 31.3% |
-| Bias drift from -20 C to 85 C (reported) | | 26.0 to 32.9% | 26.4 to 32.6% | 26.0 to 32.6% |
-| Device stress, front cell (extracted) and rear MDAC (project row) | 1.95 V | 1.889 V | 1.768 V | 1.925 V |
-| Comparator trip-point error with ladder, 30 samples (project row, schematic) | 62.5 mV | 22.2 mV | 22.2 mV | 22.2 mV |
+| Bias error after trim, 27 C (schematic), all corners | 5% | -3.12 to 2.17% over 60 samples | | |
+| Device stress, front cell (extracted) and rear MDAC (project row) | 1.95 V | 1.889 V | no figure (pending) | 1.925 V |
+| Comparator trip-point error with ladder, 30 samples (project row, schematic) | 62.5 mV | 22.2 mV (worst of 90) | | |
 
-Every staircase code lies on the ideal code but the end levels: level 63
-reads 254 at every corner, and level 0 reads 1 at ss_cold and ff_hot. The
-stage-1 output common-mode error at the first level is 44 mV at ss_cold
-and 63 mV at ff_hot. The model rows (DNL, missing codes, SNDR, agreement)
+At tt and ff_hot every staircase code lies on the ideal code but the end levels (level 63 reads 254 at every corner; level 0 reads 1 at ff_hot and at 1 MS/s). At ss_cold levels 5, 9, 13, 17 and 21 read one code low and levels 30 and 46 one code high, and the error is 1.108 LSB: this row is missed and listed in `signoff/pending`. The stress deck at ss_cold failed its operating point and reached its time limit, so the stress row has no ss_cold figure (also pending). The stage-1 output common-mode error at the first level is 46 mV at tt and ss_cold and 63 mV at ff_hot. The model rows (DNL, missing codes, SNDR, agreement)
 and the logic bench, reset test and flow rows are not built yet, and every
-such item is listed in `signoff/pending`.
+such item is listed in `signoff/pending`, with the two ss_cold items above.
 
 ### 1.1 Front residue cell
 
@@ -67,17 +63,17 @@ configuration, `signoff/lumpa_residue_front.toml`, checks DRC (KLayout and
 Magic), LVS and extraction, and holds the residue settling of the cell
 alone, driven by bench clocks, at its own three corners. Its planted fault
 (a missing via row in the capacitor array) is caught by LVS. Its whole
-sign-off, `signoff run signoff/lumpa_residue_front.toml` on the final
-layout in the work tree at 04:51 UTC, ended with SIGNOFF PASS, and the
-figures of the table below come from that run.
+sign-off in the clean-clone CI run of section 1 ended with SIGNOFF PASS,
+and the figures of the table below come from that run. Its extraction
+check matches the merged netlist to the schematic, device by device.
 
 | Figure | Value | Source |
 |---|---|---|
 | Size | 574.5 by 97.8 um, 56,510 um2 by the sign-off's count | layout |
 | Unbalanced coupling, output or feedback terminal to a summing node | no coupling element in the extracted netlist | extracted layout |
-| Transistors | 227 in the extracted netlist (96 in the schematic, split into fingers) | extracted layout |
-| Wiring capacitance | 3,470 fF | extracted layout |
-| Residue error of the cell alone, 40 ns into hold | 0.87 to 1.16 mV over the three corners | extracted layout |
+| Transistors | 225 fingers in Magic's netlist, which `make extracted` merges into 85 device lines with m = fingers (the schematic has 96 lines) | extracted layout |
+| Wiring capacitance | 3,470 fF (extraction check of the same layout run in the work tree) | extracted layout |
+| Residue error of the cell alone, 40 ns into hold | 0.88 to 1.16 mV over the three corners | extracted layout |
 
 Every capacitor is built from one 125 fF unit, eight units in a
 common-centroid array inside a ring of 16 dummy units, and the input pair
@@ -91,11 +87,11 @@ commit.
 
 | Record | What was run | Result |
 |---|---|---|
-| `runs/crossings.md` | the shortest bench of each block at the crossings of the corner ranges (schematic) | every measured row met; the loop bench at ff, 85 C, 1.9 V with passives high and the stress bench at ss, -20 C, 1.7 V with passives low gave no figure (section 5) |
+| `runs/crossings.md` | the shortest bench of each block at the crossings of the corner ranges (extracted front cells, schematic elsewhere) | every measured row met; the settling bench at ss_cold_low reached its time limit (section 5) |
 | `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic) | every switch within its budget, sampling gates 4.82 and 9.62 kohm against 5 and 10 |
 | `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (schematic) | recovery in 6 conversions to 1 MS/s and 12 back to 10 MS/s |
 | `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic) | mirror ratio sigma 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% |
-| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step | see the record |
+| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step | 10 MS/s at 0.2 ns in CI; 1 MS/s agrees on levels 1 to 15, level 0 moves (section 5) |
 
 ## 2. Use
 
@@ -107,8 +103,11 @@ tests and the sign-off of every configuration in `signoff/`.
     make sim
     make check
 
-`make` builds the correction logic for co-simulation and the layout of the
-front residue cell (`make layout`, Magic). Missing Debian packages (make,
+`make` builds the correction logic for co-simulation, the layout of the
+front residue cell (`make layout`, Magic) and the netlist that the benches
+simulate for it (`make extracted`: the sign-off's extraction of that
+layout, with the fingers of each transistor merged into one line by
+`scripts/merge_fingers.tcl`). Missing Debian packages (make,
 tcl) are installed by `scripts/deps.sh`, and `.ci/run` installs procps for
 its CPU report. The
 machine image provides ngspice 45 with Icarus co-simulation, Icarus Verilog,
@@ -130,7 +129,7 @@ The table below lists the parts of the project.
 | `layout/` | Magic script of the front residue cell and the script of its picture |
 | `rtl/` | correction logic in SystemVerilog |
 | `benches/` | ngspice decks, the co-simulation wrapper and the command benches |
-| `scripts/` | staircase, stress, trim and CPU measurements in Tcl, and the tool set-up |
+| `scripts/` | staircase, stress, trim and CPU measurements in Tcl, the finger merge of the extracted netlist, and the tool set-up |
 | `tests/` | Tcl tests of the measurements, with their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and open items |
 | `runs/` | records of runs outside CI |
@@ -140,41 +139,51 @@ The table below lists the parts of the project.
 
 CI prints the CPU minutes of every ngspice run that it starts, summed by
 bench (`scripts/cpu_watch.sh` samples them every 2 s). The figures below are
-from the clean-clone run of commit e3d14b8, in CPU minutes on one thread.
-That run shared the machine with other simulations for its first half hour.
+from the clean-clone run of commit e953199 (section 1), in CPU minutes on
+one thread, summed over the runs of each bench. Two other simulations
+shared the machine with it.
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| staircase_10msps (5 ns step) | 104.6 | 45.2 | 80.8 |
-| staircase_1msps | more than 108, unfinished at 04:50 | | |
-| mdac1_loop | 9.0 | 16.1 | 8.0 |
-| mdac1_settle | 6.9 | 7.4 | 7.5 |
-| stress | 5.6 | 6.5 | 6.1 |
-| comparator_offset (30 samples) | 0.8 | 1.0 | 0.8 |
-| bias_trim (20 runs) | 0.0 | 0.1 | 0.1 |
-| bias_startup | 0.0 | 0.0 | 0.0 |
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| staircase_10msps (0.2 ns step) | tt, ss_cold, ff_hot | 102.9 |
+| staircase_1msps (10 ns step) | tt | 21.5 |
+| stress | tt, ss_cold, ff_hot (ss_cold stopped at its 15-minute limit) | 23.0 |
+| mdac1_loop | tt, ss_cold, ff_hot | 20.8 |
+| mdac1_settle | tt, ss_cold, ff_hot | 12.2 |
+| comparator_offset | 30 samples at each corner | 2.0 |
+| residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.7 |
+| bias_trim | 20 samples at each corner | 0.1 |
+| bias_startup | tt, ss_cold, ff_hot | 0.1 |
+| all | | 183.3 |
 
-The run had not finished after 110 minutes of wall time and more than
-430 CPU minutes, when the 1 MS/s staircase was the last bench still
-running, so its verdict was not seen. The aims are 30 minutes of wall
-time, 160 CPU minutes in all and 20 for any one bench, and all three are
-missed. The staircases with the extracted front cells set the cost, and a
-machine with 2 cores would not finish within CI's 120 minutes. The
-10 MS/s staircase now runs with a 0.2 ns maximum step, which took 42 CPU
-minutes at tt outside CI, against 104.6 with the 5 ns step, and the 5 ns
-step moved the code of level 0 (`runs/step_check.md`). Every
-ngspice run uses one thread. The staircase decks set the ngspice variable
-xtrtol to 7, because a deck with a co-simulated block otherwise runs with
-trtol = 1.
+`make check` took 2,354 s (39 minutes) of wall time. On 2 cores the 183
+CPU minutes need about 92 minutes, within CI's 120. The aims are 20 CPU
+minutes for any one run, 160 in all and 30 minutes of wall time on 8
+cores, and all three are still missed: each 10 MS/s staircase takes about
+34 CPU minutes, the 1 MS/s staircase 21.5, and the stress run at ss_cold
+spends its 15 minutes without a figure. Against the clean-clone run before
+(more than 430 CPU minutes, unfinished after 110 minutes of wall time), the
+cost fell by the merged fingers of the front cells (design note 4.13) and
+by a KLU pivot threshold of 0.1, which took the 1 MS/s staircase from more
+than 113 CPU minutes to 21.5 (design note 4.14). Every ngspice run uses one
+thread. The staircase decks set the ngspice variable xtrtol to 7, because
+a deck with a co-simulated block otherwise runs with trtol = 1.
 
 ## 5. Open points
 
 Beyond the items of `signoff/pending`, the following are open.
 
 - The CI cost is above its aims (section 4).
-- The 1 MS/s staircase with a 0.2 ns step did not finish in 115 minutes, so
-  its codes are not compared with the CI step.
-- Two crossing runs gave no figure. The loop bench names the nets of the
-  extracted front cell, which the crossing configuration does not draw,
-  and the stress bench hit its time limit in a longer form that is no
-  longer used.
+- The 10 MS/s staircase at ss_cold misses its row (1.108 LSB). The same
+  run with the unmerged front cells gave 1.126 LSB, so the circuit at the
+  slow, cold corner is the cause, and the earlier 5 ns step had hidden it
+  (design note 4.16). The stress deck at ss_cold finds no operating point
+  with the merged front cells. Both are in `signoff/pending`.
+- The 1 MS/s staircase with a 0.2 ns step was run on its first 16 levels
+  only; it agrees with the 10 ns step of CI except at level 0, which reads
+  0 against 1 (`runs/step_check.md`). Level 0 also moves between 0.2 ns
+  and 1 ns at 10 MS/s, so the first conversion after the warm-up follows
+  the step.
+- The settling bench at the ss_cold_low crossing reached its time limit
+  before the bench was given its start values (`runs/crossings.md`); the
+  crossing runs were not repeated after that change.

@@ -69,3 +69,29 @@ the 0.2 ns step, which also took less than half the CPU time.
 The 1 MS/s staircase keeps its 10 ns step, and its comparison with 0.2 ns
 is open.
 
+
+## 4. Merged front cells and the KLU pivot threshold
+
+The front cells are now simulated from Magic's netlist with the fingers of
+each transistor merged (design note 4.13), and the converter decks set a
+KLU pivot threshold of 0.1 (design note 4.14). The runs below were made
+with `signoff sim` at tt outside CI, or are the clean-clone CI run of
+commit 3ba8074, which shared the machine with other simulations.
+
+| Run | Step | Levels | Result | CPU (min) |
+|---|---|---|---|---|
+| 10 MS/s, `signoff sim` on the tree of commit bcd84c4 (merged cells, default threshold) | 0.2 ns | 64 | error 0.938 LSB; every code ideal but level 63 (254), the same codes as the unmerged run of section 3 | 25.7 |
+| 10 MS/s, ngspice on the deck that `signoff sim` wrote, cut to four levels (merged cells, threshold 0.1) | 0.2 ns | 4 | 0 5 10 15 | 7.8 |
+| 10 MS/s, the same four levels | 1 ns | 4 | 1 5 10 15 | 5.1 |
+| 1 MS/s, clean-clone CI of 3ba8074 | 10 ns | 64 | error 0.908 LSB; every code ideal but level 0 (1) and level 63 (254) | 27.3 |
+| 1 MS/s, `signoff sim` of commit 3ba8074 with the deck cut to its first 16 levels and a 0.2 ns step | 0.2 ns | 16 | 0 5 10 15 16 21 26 31 32 37 42 47 48 53 58 63 | 67.3 |
+
+At 10 MS/s the 1 ns step moved level 0 (1 against 0), so the deck keeps
+0.2 ns. At 1 MS/s the 10 ns step of CI agrees with the 0.2 ns step at
+levels 1 to 15 and moves level 0 in the same way (1 against 0). The 0.2 ns
+run of all 64 levels at 1 MS/s would take about 200 CPU minutes and was
+not made, so levels 16 to 63 are not compared. Level 0 is the first
+conversion after the warm-up and lies at the bottom of the range, where
+every residue is near full scale; its code following the step means that
+the CI step at 1 MS/s is not shown to be right there, and the comparison
+stays open.
