@@ -69,9 +69,7 @@ proc merge_fingers::merge {text} {
     variable summed
     set order {}
     set groups {}
-    set index 0
     foreach line [logical_lines $text] {
-        incr index
         if {![is_mosfet $line]} {
             lappend order [list line $line]
             continue
