@@ -99,10 +99,12 @@ cload3n r2n 0 250f
 * Level k is sampled in the phi1 that rises at 10 ns + (20 + k) * 100 ns and
 * its residue is read 40 ns after the following phi2 reaches half swing.
 * D comes from the applied level, so a wrong comparator decision counts
-* as a residue error. VREF is read at the reference pins just before phi2,
-* because the ladder current drops about 0.8 mV across the two 25 ohm source
-* resistors. That static loss is a converter gain error, while droop during
-* the hold phase still counts here.
+* as a residue error. VREF is read at the reference pins late in the
+* sampling phase, because the ladder current drops about 0.8 mV across the
+* two 25 ohm source resistors. That static loss is a converter gain error,
+* while droop during the hold phase still counts here. The read comes before
+* the comparators decide, because their kick lifts VREF at the pins by up to
+* 1.2 mV for a few nanoseconds.
 .control
 run
 compose levels values 0.48 (-0.48) 0.09 0.30 (-0.30) (-0.09) 0.18 (-0.18) 0.0 0.40 (-0.40)
@@ -119,7 +121,7 @@ while k < length(levels)
     let dac = -1
   end
   let tread = 10n + (20 + k) * 100n + 50.5n + 40n
-  let tref  = 10n + (20 + k) * 100n + 49n
+  let tref  = 10n + (20 + k) * 100n + 40n
   meas tran refp find v(vrefp) at=$&tref
   meas tran refn find v(vrefn) at=$&tref
   let vref = refp - refn

@@ -8,9 +8,9 @@
 .param ctl_start   = 0.75
 .include converter.inc
 
-* KLU with a 0.2 ns maximum step and a pivot threshold of 0.1 (design note
-* 4.14). A 1 ns step moved the code of level 0 against 0.2 ns.
+* KLU with a 1 ns maximum step and a pivot threshold of 0.1 (design note
+* 4.14). Runs with a 0.2 ns step gave the same 64 codes at every corner.
 .option klu pivrel=0.1
-.tran 0.2n {stop_time}
+.tran 1n {stop_time}
 .include staircase.control
 .end

@@ -106,9 +106,11 @@ puts "stress: [llength $devices] devices in [join $scopes {, }]"
 # ---------------------------------------------------------------------------
 # Transient
 # ---------------------------------------------------------------------------
+# With KLU's default pivot threshold the operating point at ss_cold fails
+# every stepping method, as in the converter decks.
 set text [bench::ngspice $workdir stress "$circuit
 .save [join [stress::nodes $devices] { }]
-.option klu
+.option klu pivrel=0.1
 .tran 0.2n 1010n
 .control
 run

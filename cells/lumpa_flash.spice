@@ -9,4 +9,11 @@ xlow  vdd vss vinp vinn tap2 tap6 clk low_p  low_n  q0 q0b lumpa_comparator
 xmid  vdd vss vinp vinn tap4 tap4 clk mid_p  mid_n  q1 q1b lumpa_comparator
 xhigh vdd vss vinp vinn tap6 tap2 clk high_p high_n q2 q2b lumpa_comparator
 
+* input load
+* Stage 6 drives no next stage, so its outputs carried only the three
+* comparator inputs, and their kickback pulled the held residue about
+* 50 mV down as they decided. A rear stage's sampling capacitance on each
+* input (about 240 fF, as stage 5 drives) absorbs it.
+Xloadp vinp vss sky130_fd_pr__cap_mim_m3_1 w=10.88 l=10.88
+Xloadn vinn vss sky130_fd_pr__cap_mim_m3_1 w=10.88 l=10.88
 .ends lumpa_flash

@@ -10,7 +10,8 @@
 * reference diode, 8/1 per 10 uA unit for a low overdrive on the tail
 Xref     ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* sink replica for the CMFB reference, 1/13 of a folding sink
+* sink replica for the CMFB reference, a folding sink's current density
+* at 10 uA
 Xbnp     vbn    ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xbnn     vbn    vbn    vss    vss    sky130_fd_pr__nfet_01v8 w=3.08  l=1.5  ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 
@@ -25,27 +26,27 @@ Xbpp     vbpc   vbpc   vdd    vdd    sky130_fd_pr__pfet_01v8 w=2     l=2    ad=0
 * ---------------------------------------------------------------------------
 * Input pair
 * ---------------------------------------------------------------------------
-* tail 16 units, about 150 uA
-Xtail    tail   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=128   l=1    ad=37.12 as=37.12 pd=256.58 ps=256.58
-* moderate inversion (gm about 0.9 mS), body on the tail in its own well
-Xinp     foldn  inp    tail   tail   sky130_fd_pr__pfet_01v8 w=40    l=0.3  ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xinn     foldp  inn    tail   tail   sky130_fd_pr__pfet_01v8 w=40    l=0.3  ad=11.6 as=11.6 pd=80.58 ps=80.58
+* tail 25.6 units, about 250 uA
+Xtail    tail   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=204.8 l=1    ad=59.39 as=59.39 pd=410.18 ps=410.18
+* moderate inversion (gm about 1.4 mS), body on the tail in its own well
+Xinp     foldn  inp    tail   tail   sky130_fd_pr__pfet_01v8 w=64    l=0.3  ad=18.56 as=18.56 pd=128.58 ps=128.58
+Xinn     foldp  inn    tail   tail   sky130_fd_pr__pfet_01v8 w=64    l=0.3  ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---------------------------------------------------------------------------
 * Folding sinks and cascodes
 * ---------------------------------------------------------------------------
-* about 120 uA each, long for a low folding-node conductance,
+* about 200 uA each, long for a low folding-node conductance,
 * gates driven by the CMFB
-Xsinkp   foldp  vctrl  vss    vss    sky130_fd_pr__nfet_01v8 w=40    l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xsinkn   foldn  vctrl  vss    vss    sky130_fd_pr__nfet_01v8 w=40    l=1.5  ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 50 uA each, L = 0.5 for gain
-Xcasnp   outp   vbnc   foldp  vss    sky130_fd_pr__nfet_01v8 w=16    l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xcasnn   outn   vbnc   foldn  vss    sky130_fd_pr__nfet_01v8 w=16    l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xcaspp   outp   vbpc   srcp   vdd    sky130_fd_pr__pfet_01v8 w=20    l=0.5  ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xcaspn   outn   vbpc   srcn   vdd    sky130_fd_pr__pfet_01v8 w=20    l=0.5  ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 50 uA each (5 units)
-Xtopp    srcp   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=40    l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xtopn    srcn   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=40    l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xsinkp   foldp  vctrl  vss    vss    sky130_fd_pr__nfet_01v8 w=64    l=1.5  ad=18.56 as=18.56 pd=128.58 ps=128.58
+Xsinkn   foldn  vctrl  vss    vss    sky130_fd_pr__nfet_01v8 w=64    l=1.5  ad=18.56 as=18.56 pd=128.58 ps=128.58
+* 80 uA each, L = 0.5 for gain
+Xcasnp   outp   vbnc   foldp  vss    sky130_fd_pr__nfet_01v8 w=25.6  l=0.5  ad=7.424 as=7.424 pd=51.78 ps=51.78
+Xcasnn   outn   vbnc   foldn  vss    sky130_fd_pr__nfet_01v8 w=25.6  l=0.5  ad=7.424 as=7.424 pd=51.78 ps=51.78
+Xcaspp   outp   vbpc   srcp   vdd    sky130_fd_pr__pfet_01v8 w=32    l=0.5  ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xcaspn   outn   vbpc   srcn   vdd    sky130_fd_pr__pfet_01v8 w=32    l=0.5  ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 80 uA each (8 units)
+Xtopp    srcp   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=64    l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58
+Xtopn    srcn   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=64    l=1    ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---------------------------------------------------------------------------
 * Switched-capacitor CMFB

@@ -75,6 +75,19 @@ and its fix. Figures are from schematic simulations at the corner named.
    inverters next to each other, so one rises while the other falls, gave
    417 ps against 411 ps, and L was then set to 0.75 um.
 
+2.5 Flash kickback on the last residue
+   Stage 6 drives no further stage, so its outputs carried only the wire
+   load and the three flash comparators. As they decided, their kickback
+   pulled the held residue down by about 50 mV within 0.3 ns, and the
+   comparator with the least overdrive then decided on the disturbed
+   input. In a 10 MS/s staircase at ss_cold with a 0.2 ns step (tree with
+   the wider front OTA of note 3.18), the flash read 2 for a residue of
+   0.70 VREF, and twelve levels read one code off (1.221 LSB). With a 1 ns
+   step the kick was smeared out and the same deck read every code ideal
+   but the two end levels. Each flash input now carries a rear stage's
+   sampling capacitance (about 240 fF), and a six-level deck of the
+   failing levels then read every code right.
+
 3. OTA, MDAC and stage
 ======================
 
@@ -192,6 +205,18 @@ and its fix. Figures are from schematic simulations at the corner named.
    ground with its source on vdd, 1.951 V at ff_hot. An always-on PMOS in
    its source limits the voltage while it conducts, and a shorted PMOS on
    se cancels the kick of seb on ng, which had reached vdd + 0.22 V.
+
+3.18 Front OTA slowed by the drawn wiring
+   The drawn cell adds about 275 fF of wiring to each output (outp and fbp,
+   which the stage joins) and 65 fF to each summing node. The hold loop's
+   unity-gain frequency fell to 28 MHz at ss_cold, the settling time
+   constant rose from 4.6 ns on the schematic to 6.3 ns, and the residue
+   error 40 ns into hold from 0.66 mV to 3.3 mV. Every current device of
+   the front OTA and its input pair are now 1.6 times as wide at the same
+   current density, so the gain is kept and the unity-gain frequency is
+   44 MHz at ss_cold. The CMFB replica Xbnn keeps its width, because its
+   10 uA does not scale. Scaling it with the rest had moved the output
+   common mode 65 mV up and cost 6 dB of gain.
 
 4. Benches and co-simulation
 ============================
@@ -331,7 +356,16 @@ and its fix. Figures are from schematic simulations at the corner named.
    outside CI, gave 1.126 LSB with the same low levels, so the merge of
    the fingers is not the cause. The earlier CI run at ss_cold with a 5 ns
    step gave 0.908 LSB, so that step hid the error. The low levels all lie
-   below stage 1's lower threshold (codes 21 to 85, D1 = -1), where the
-   residue seems to come out about half an LSB low at the slow, cold,
-   1.7 V corner; the DAC path to VREFP in that branch is the first suspect.
-   Not fixed yet: the row is listed in signoff/pending.
+   below stage 1's lower threshold (codes 21 to 85, D1 = -1). The DAC
+   path to VREFP in that branch was suspected first, but a deck that saved
+   every residue showed each stage's residue within 0.6 mV of its ideal
+   and the flash deciding wrongly, so the cause was the flash kickback of
+   note 2.5.
+
+4.17 VREF read during the comparator kick
+   mdac1_settle read VREF at the reference pins 2 ns after the stage-1
+   comparators decided. Their kick still lifted it by 0.3 mV, and by
+   1.2 mV for levels within 55 mV of a threshold, where the comparators
+   decide slowly. The reported error at ±0.18 V was about that much too
+   large. The bench reads VREF 40 ns into the sampling phase, where it
+   holds its static value.

@@ -210,10 +210,22 @@ table gives each case with its severity, fix and cover, as in section 1.
        the 5 ns step had hidden it). With the merged front cells the stress
        and settling decks at ss_cold failed their operating points.
      - serious
-     - Open. The settling bench now starts its control nodes as the
-       converter decks do (design note 4.15); the staircase (design note
-       4.16) and the stress deck at ss_cold are listed in signoff/pending.
-     - staircase_10msps and stress at ss_cold in every sign-off run
+     - The flash kickback pulled the last residue about 50 mV down as the
+       flash decided; each flash input now carries a rear stage's sampling
+       capacitance (design notes 2.5 and 4.16). The drawn wiring had
+       slowed the front OTA; its current devices are 1.6 times as wide
+       (design note 3.18). The stress deck sets KLU's pivot threshold of
+       0.1, and the settling bench starts its control nodes as the
+       converter decks do (design note 4.15).
+     - staircase_10msps and stress at ss_cold in every sign-off run, and
+       runs/step_check.md section 5
+   * - S9
+     - The settling bench read VREF 2 ns after the stage-1 comparators
+       decided, while their kick still lifted it by up to 1.2 mV, and
+       charged that to the residue.
+     - minor
+     - VREF is read 40 ns into the sampling phase (design note 4.17).
+     - residue_settling at every corner
    * - C4
      - The flip switches opened 0.6 ns after the early hold edge and dumped
        the bootstrap charge into the output while the next stage's

@@ -57,23 +57,23 @@ set row {
     Xtopp   nfet topp       vcmi   se     vss    4     0.15
     group pmos xota_tail
     Xdl     pfet xota_tail  xota_tail xota_tail xota_tail 5 0.3
-    Xinp_a  pfet xota_foldn xota_tail topn   xota_tail 20  0.3
-    Xinn_a  pfet xota_foldp xota_tail topp   xota_tail 20  0.3
-    Xinn_b  pfet xota_foldp xota_tail topp   xota_tail 20  0.3
-    Xinp_b  pfet xota_foldn xota_tail topn   xota_tail 20  0.3
+    Xinp_a  pfet xota_foldn xota_tail topn   xota_tail 32  0.3
+    Xinn_a  pfet xota_foldp xota_tail topp   xota_tail 32  0.3
+    Xinn_b  pfet xota_foldp xota_tail topp   xota_tail 32  0.3
+    Xinp_b  pfet xota_foldn xota_tail topn   xota_tail 32  0.3
     Xdr     pfet xota_tail  xota_tail xota_tail xota_tail 5 0.3
     group nmos
     Xtopn   nfet topn       vcmi   se     vss    4     0.15
     group pmos vdd
-    Xtail   pfet xota_tail  vdd    ibias  vdd    128   1
-    Xtopp_o pfet xota_srcp  vdd    ibias  vdd    40    1
-    Xcaspp  pfet outp       xota_srcp xota_vbpc vdd 20 0.5
+    Xtail   pfet xota_tail  vdd    ibias  vdd    204.8   1
+    Xtopp_o pfet xota_srcp  vdd    ibias  vdd    64    1
+    Xcaspp  pfet outp       xota_srcp xota_vbpc vdd 32 0.5
     Xref    pfet ibias      vdd    ibias  vdd    8     1
     Xbnp    pfet xota_vbn   vdd    ibias  vdd    8     1
     Xbcp_o  pfet xota_vbnc  vdd    ibias  vdd    8     1
     Xbpp    pfet xota_vbpc  vdd    xota_vbpc vdd 2     2
-    Xcaspn  pfet outn       xota_srcn xota_vbpc vdd 20 0.5
-    Xtopn_o pfet xota_srcn  vdd    ibias  vdd    40    1
+    Xcaspn  pfet outn       xota_srcn xota_vbpc vdd 32 0.5
+    Xtopn_o pfet xota_srcn  vdd    ibias  vdd    64    1
     Xsopb   pfet outp       xota_crpo seb  vdd    4     0.15
     Xropb   pfet vcm        xota_crpo heb  vdd    4     0.15
     Xronb   pfet vcm        xota_crno heb  vdd    4     0.15
@@ -83,13 +83,13 @@ set row {
     Xscp    nfet xota_vctrl xota_crpc se   vss    1     0.15
     Xrop    nfet vcm        xota_crpo he   vss    2     0.15
     Xrcp    nfet xota_vbn   xota_crpc he   vss    1     0.15
-    Xsinkp  nfet xota_foldp vss    xota_vctrl vss 40   1.5
-    Xcasnp  nfet outp       xota_foldp xota_vbnc vss 16 0.5
+    Xsinkp  nfet xota_foldp vss    xota_vctrl vss 64   1.5
+    Xcasnp  nfet outp       xota_foldp xota_vbnc vss 25.6 0.5
     Xbnn    nfet xota_vbn   vss    xota_vbn vss  3.08  1.5
     Xbcn_o  nfet xota_vbnc  vss    xota_vbnc vss 0.5   2
     Xbpn    nfet xota_vbpc  vss    xota_vbn vss  2     1
-    Xcasnn  nfet outn       xota_foldn xota_vbnc vss 16 0.5
-    Xsinkn  nfet xota_foldn vss    xota_vctrl vss 40   1.5
+    Xcasnn  nfet outn       xota_foldn xota_vbnc vss 25.6 0.5
+    Xsinkn  nfet xota_foldn vss    xota_vctrl vss 64   1.5
     Xrcn    nfet xota_vbn   xota_crnc he   vss    1     0.15
     Xron    nfet vcm        xota_crno he   vss    2     0.15
     Xscn    nfet xota_vctrl xota_crnc se   vss    1     0.15

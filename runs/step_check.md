@@ -95,3 +95,33 @@ conversion after the warm-up and lies at the bottom of the range, where
 every residue is near full scale; its code following the step means that
 the CI step at 1 MS/s is not shown to be right there, and the comparison
 stays open.
+
+## 5. Wider front OTA and loaded flash inputs
+
+The front OTA was widened (design note 3.18) and each flash input given a
+rear stage's sampling capacitance (design note 2.5). On that tree, on top
+of commit 52cda62, the whole 10 MS/s staircase was run with `signoff sim`
+at every corner with the 0.2 ns step, and with ngspice on each of the
+decks that `signoff sim` wrote, changed only to a 1 ns step. The 1 MS/s
+staircase was run with `signoff sim` at tt with its 10 ns step. The
+machine ran eight simulations at once, so the times are wall-clock
+minutes of a loaded machine.
+
+| Run | Step | Corner | Result | Minutes |
+|---|---|---|---|---|
+| 10 MS/s, `signoff sim` | 0.2 ns | tt | every code ideal (0 to 255), error 0.000 LSB | 36.0 |
+| 10 MS/s, `signoff sim` | 0.2 ns | ss_cold | every code ideal, error 0.000 LSB | 36.9 |
+| 10 MS/s, `signoff sim` | 0.2 ns | ff_hot | every code ideal, error 0.000 LSB | 34.5 |
+| 10 MS/s, ngspice on the same deck | 1 ns | tt | the same 64 codes | 23.1 |
+| 10 MS/s, ngspice on the same deck | 1 ns | ss_cold | the same 64 codes | 25.1 |
+| 10 MS/s, ngspice on the same deck | 1 ns | ff_hot | the same 64 codes | 21.8 |
+| 1 MS/s, `signoff sim` | 10 ns | tt | every code ideal, error 0.000 LSB | 24.5 |
+
+The 1 ns and 0.2 ns steps give the same 64 codes at all three corners, so
+the 10 MS/s deck now runs with 1 ns. Before the flash inputs were loaded,
+the same 0.2 ns run at ss_cold read twelve levels one code off (1.221 LSB)
+while its 1 ns run read every code ideal but the two end levels (1 and
+254). With the loaded inputs the end levels read 0 and 255 at both steps,
+so the flash kickback, which the 0.2 ns step resolves and the 1 ns step
+smears, is the likely cause of the step dependence of sections 3 and 4 and
+of the end levels read there.
