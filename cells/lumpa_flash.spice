@@ -11,9 +11,9 @@ xhigh vdd vss vinp vinn tap6 tap2 clk high_p high_n q2 q2b lumpa_comparator
 
 * input load
 * Stage 6 drives no next stage, so its outputs carried only the three
-* comparator inputs, and their kickback pulled the held residue about
-* 50 mV down as they decided. A rear stage's sampling capacitance on each
-* input (about 240 fF, as stage 5 drives) absorbs it.
-Xloadp vinp vss sky130_fd_pr__cap_mim_m3_1 w=10.88 l=10.88
-Xloadn vinn vss sky130_fd_pr__cap_mim_m3_1 w=10.88 l=10.88
+* comparator inputs, and their kickback pulled the held residue 115 mV
+* down as they decided. About 1 pF on each input holds the kick near 20 mV,
+* and stage 6 still settles within 2 mV.
+Xloadp vinp vss sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+Xloadn vinn vss sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
 .ends lumpa_flash

@@ -78,15 +78,22 @@ and its fix. Figures are from schematic simulations at the corner named.
 2.5 Flash kickback on the last residue
    Stage 6 drives no further stage, so its outputs carried only the wire
    load and the three flash comparators. As they decided, their kickback
-   pulled the held residue down by about 50 mV within 0.3 ns, and the
-   comparator with the least overdrive then decided on the disturbed
-   input. In a 10 MS/s staircase at ss_cold with a 0.2 ns step (tree with
-   the wider front OTA of note 3.18), the flash read 2 for a residue of
-   0.70 VREF, and twelve levels read one code off (1.221 LSB). With a 1 ns
+   pulled both outputs down, the positive one by 115 mV. In a 10 MS/s
+   staircase at ss_cold with a 0.2 ns step (tree with the wider front OTA
+   of note 3.18) the residue was 0.70 VREF, and the upper comparator read
+   it as below VREF/2. At ss_cold its devices on the lower input and the
+   lower reference are nearly off for such a residue, so it compares the
+   positive input with tap 6 alone, and the kick had taken that input
+   below tap 6. Twelve levels read one code off (1.221 LSB). With a 1 ns
    step the kick was smeared out and the same deck read every code ideal
-   but the two end levels. Each flash input now carries a rear stage's
-   sampling capacitance (about 240 fF), and a six-level deck of the
-   failing levels then read every code right.
+   but the two end levels. A rear stage's sampling capacitance on each
+   flash input (about 240 fF) made every code of the staircase ideal at
+   every corner with both steps, but the positive input still dipped
+   55 mV, to 4 mV below tap 6, and twice that load left 15 mV above it. On
+   a six-level deck of the failing levels at ss_cold, about 1 pF on each
+   input holds the dip to 21 mV, 28 mV above tap 6, and stage 6 still
+   settles within 2 mV of its ideal residue, which the flash tolerates.
+   The inputs now carry about 1 pF each.
 
 3. OTA, MDAC and stage
 ======================
