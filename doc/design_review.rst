@@ -210,11 +210,11 @@ table gives each case with its severity, fix and cover, as in section 1.
        the 5 ns step had hidden it). With the merged front cells the stress
        and settling decks at ss_cold failed their operating points.
      - serious
-     - The flash kickback pulled the last residue about 50 mV down as the
-       flash decided; each flash input now carries a rear stage's sampling
-       capacitance (design notes 2.5 and 4.16). The drawn wiring had
-       slowed the front OTA; its current devices are 1.6 times as wide
-       (design note 3.18). The stress deck sets KLU's pivot threshold of
+     - The flash kickback pulled the positive side of the last residue
+       115 mV down as the flash decided. Each flash input now carries about
+       1 pF (design notes 2.5 and 4.16). The drawn wiring had slowed the
+       front OTA, whose current devices are now 1.6 times as wide (design
+       note 3.18). The stress deck sets KLU's pivot threshold of
        0.1, and the settling bench starts its control nodes as the
        converter decks do (design note 4.15).
      - staircase_10msps and stress at ss_cold in every sign-off run, and

@@ -91,7 +91,7 @@ commit.
 | `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic) | every switch within its budget, sampling gates 4.82 and 9.62 kohm against 5 and 10 |
 | `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (schematic) | recovery in 6 conversions to 1 MS/s and 12 back to 10 MS/s |
 | `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic) | mirror ratio sigma 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% |
-| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step | 10 MS/s at 0.2 ns in CI; 1 MS/s agrees on levels 1 to 15, level 0 moves (section 5) |
+| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step | the same 64 codes at 10 MS/s (1 ns in CI) at every corner and at 1 MS/s (10 ns in CI) at tt, every code ideal (section 5) |
 
 ## 2. Use
 
@@ -173,17 +173,23 @@ a deck with a co-simulated block otherwise runs with trtol = 1.
 
 Beyond the items of `signoff/pending`, the following are open.
 
-- The CI cost is above its aims (section 4).
-- The 10 MS/s staircase at ss_cold misses its row (1.108 LSB). The same
-  run with the unmerged front cells gave 1.126 LSB, so the circuit at the
-  slow, cold corner is the cause, and the earlier 5 ns step had hidden it
-  (design note 4.16). The stress deck at ss_cold finds no operating point
-  with the merged front cells. Both are in `signoff/pending`.
-- The 1 MS/s staircase with a 0.2 ns step was run on its first 16 levels
-  only; it agrees with the 10 ns step of CI except at level 0, which reads
-  0 against 1 (`runs/step_check.md`). Level 0 also moves between 0.2 ns
-  and 1 ns at 10 MS/s, so the first conversion after the warm-up follows
-  the step.
-- The settling bench at the ss_cold_low crossing reached its time limit
-  before the bench was given its start values (`runs/crossings.md`); the
-  crossing runs were not repeated after that change.
+- The CI cost is above one of its aims: each 10 MS/s staircase takes more
+  than 20 CPU minutes (section 4).
+- The flash comparators' kickback still pulls the positive side of the
+  last residue about 21 mV down at ss_cold, which leaves 28 mV between it
+  and tap 6 for a residue of 0.70 VREF (design note 2.5). The staircases run
+  without mismatch and the comparator offset row covers stage 1 only, so
+  the flash decision under mismatch has not been simulated. A preamplifier
+  or a sampled flash input would remove the kick from the decision.
+- At the ff_hot_low crossing the hold-loop phase margin at 10 MS/s is
+  60.6 degrees against the 60 of its row (`runs/crossings.md`), down from
+  73.3 before the front OTA was widened, most likely because its
+  unity-gain frequency rose while the folding-node pole stayed. The row is
+  met.
+- The 1 MS/s staircase with a 0.2 ns step was run in four parts of 16
+  levels on the tree whose flash inputs carried 240 fF, where it read the
+  same 64 ideal codes as the 10 ns step. It was not repeated on the final
+  tree with 1 pF (`runs/step_check.md` section 5).
+- The switch on-resistance sweep was made on the schematic before the front
+  cell was drawn (`runs/switch_sweep.md`), and the switches have not
+  changed since.

@@ -98,9 +98,9 @@ stays open.
 
 ## 5. Wider front OTA and loaded flash inputs
 
-The front OTA was widened (design note 3.18) and each flash input given a
-rear stage's sampling capacitance (design note 2.5). On that tree, on top
-of commit 52cda62, the whole 10 MS/s staircase was run with `signoff sim`
+The front OTA was widened (design note 3.18) and each flash input first
+given a rear stage's sampling capacitance, about 240 fF (design note 2.5).
+On that tree, on top of commit 52cda62, the whole 10 MS/s staircase was run with `signoff sim`
 at every corner with the 0.2 ns step, and with ngspice on each of the
 decks that `signoff sim` wrote, changed only to a 1 ns step. The 1 MS/s
 staircase was run with `signoff sim` at tt with its 10 ns step. The
@@ -125,3 +125,24 @@ while its 1 ns run read every code ideal but the two end levels (1 and
 so the flash kickback, which the 0.2 ns step resolves and the 1 ns step
 smears, is the likely cause of the step dependence of sections 3 and 4 and
 of the end levels read there.
+
+On the same tree the 1 MS/s staircase was run with ngspice at a 0.2 ns
+step in four parts of 16 levels each (levels 0 to 15, 16 to 31, 32 to 47
+and 48 to 63), each on the deck that `signoff sim` wrote, changed only in
+its step, its number of levels and the offset of its levels. Each part
+starts with the warm-up of the whole deck, so the first level of each part
+is the first conversion after a warm-up. The parts took about 63 minutes
+each, four at a time, and read 0 5 10 15 16 21 26 31 32 37 42 47 48 53 58
+63, 64 69 74 79 80 85 90 95 96 101 106 111 112 117 122 127, 128 133 138
+143 144 149 154 159 160 165 170 175 176 181 186 191 and 192 197 202 207
+208 213 218 223 224 229 234 239 240 245 250 255: every code ideal and the
+same as the 10 ns run above. The 10 ns step of CI is kept.
+
+The flash inputs were then given about 1 pF each (commit 7e8a52f). On that
+commit the typical 10 MS/s staircase was run again with `signoff sim` (the
+1 ns step of CI) and with ngspice on the same deck changed to 0.2 ns.
+
+| Run | Step | Corner | Result | Minutes |
+|---|---|---|---|---|
+| 10 MS/s, `signoff sim` | 1 ns | tt | every code ideal (0 to 255), error 0.000 LSB | 23.1 |
+| 10 MS/s, ngspice on the same deck | 0.2 ns | tt | the same 64 codes | 37.3 |
