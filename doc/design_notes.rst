@@ -221,7 +221,9 @@ and its fix. Figures are from schematic simulations at the corner named.
    error 40 ns into hold from 0.66 mV to 3.3 mV. Every current device of
    the front OTA and its input pair are now 1.6 times as wide at the same
    current density, so the gain is kept and the unity-gain frequency is
-   44 MHz at ss_cold. The CMFB replica Xbnn keeps its width, because its
+   44 MHz at ss_cold (`signoff sim` of mdac1_loop on the work tree). The
+   residue error at ss_cold is 0.83 mV in the clean-clone CI run of commit
+   93942d6. The CMFB replica Xbnn keeps its width, because its
    10 uA does not scale. Scaling it with the rest had moved the output
    common mode 65 mV up and cost 6 dB of gain.
 
