@@ -77,16 +77,17 @@ and its fix. Figures are from schematic simulations at the corner named.
 
 2.5 Flash kickback on the last residue
    Stage 6 drives no further stage, so its outputs carried only the wire
-   load and the three flash comparators. As they decided, their kickback
-   pulled both outputs down, the positive one by 115 mV. In a 10 MS/s
-   staircase at ss_cold with a 0.2 ns step (tree with the wider front OTA
-   of note 3.18) the residue was 0.70 VREF, and the upper comparator read
-   it as below VREF/2. At ss_cold its devices on the lower input and the
-   lower reference are nearly off for such a residue, so it compares the
+   load and the three flash comparators. The 10 MS/s staircase at ss_cold
+   with a 0.2 ns step (tree with the wider front OTA of note 3.18) read
+   twelve levels one code off (1.221 LSB). A six-level deck cut from it,
+   which saved every residue, showed a residue of 0.70 VREF that the upper
+   comparator read as below VREF/2. As the comparators decided, their
+   kickback pulled both outputs down, the positive one by 115 mV. At
+   ss_cold the upper comparator's devices on the lower input and the lower
+   reference are nearly off for such a residue, so it compares the
    positive input with tap 6 alone, and the kick had taken that input
-   below tap 6. Twelve levels read one code off (1.221 LSB). With a 1 ns
-   step the kick was smeared out and the same deck read every code ideal
-   but the two end levels. A rear stage's sampling capacitance on each
+   below tap 6. With a 1 ns step the kick was smeared out and the whole
+   staircase read every code ideal but the two end levels. A rear stage's sampling capacitance on each
    flash input (about 240 fF) made every code of the staircase ideal at
    every corner with both steps, but the positive input still dipped
    55 mV, to 4 mV below tap 6, and twice that load left 15 mV above it. On
@@ -367,7 +368,7 @@ and its fix. Figures are from schematic simulations at the corner named.
    step gave 0.908 LSB, so that step hid the error. The low levels all lie
    below stage 1's lower threshold (codes 21 to 85, D1 = -1). The DAC
    path to VREFP in that branch was suspected first, but a deck that saved
-   every residue showed each stage's residue within 0.6 mV of its ideal
+   every residue showed each stage's residue within 0.8 mV of its ideal
    and the flash deciding wrongly, so the cause was the flash kickback of
    note 2.5.
 

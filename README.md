@@ -168,7 +168,11 @@ CPU minutes need about 63 minutes, within CI's 120. Two of the aims are
 met (125 CPU minutes against 160, and 22.5 minutes of wall time against
 30 on 8 cores), and the third is missed by two runs: the 10 MS/s staircase
 at ss_cold took 21.8 minutes on its one thread and the 1 MS/s staircase
-21.2 CPU minutes, against 20 for any one run. Against the clean-clone run before (177.8 CPU
+21.2 CPU minutes, against 20 for any one run. A second clean-clone run,
+of commit 4cd1287 (only this file and the records had changed), gave the
+same figures in 1,319 s of wall time and 124.1 CPU minutes, with 10 MS/s
+runs of 19.0, 21.0 and 18.1 wall-clock minutes and 20.6 CPU minutes for
+the 1 MS/s staircase. Against the clean-clone run before (177.8 CPU
 minutes, 2,101 s), the 10 MS/s staircases run with a 1 ns step, which
 gives the same 64 codes as 0.2 ns at every corner now that the flash
 kickback is absorbed (`runs/step_check.md` section 5), and the stress run
