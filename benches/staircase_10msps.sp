@@ -9,7 +9,7 @@
 .include converter.inc
 
 * KLU with a 1 ns maximum step and a pivot threshold of 0.1 (design note
-* 4.14). Runs with a 0.2 ns step gave the same 64 codes at every corner.
+* 4.14). Runs with a 0.2 ns step gave the same 64 codes (runs/step_check.md).
 .option klu pivrel=0.1
 .tran 1n {stop_time}
 .include staircase.control
