@@ -53,8 +53,12 @@
 .func step_input(t) step_level(step_index(t)) - (step_level(step_index(t)) - step_level(step_index(t) - 1))
 +                 * max(0, 1 - (t - step_start(step_index(t))) / edge) * min(1, step_index(t))
 
-binp vinp_src 0 v = 0.9 + 0.5 * step_input(time)
-binn vinn_src 0 v = 0.9 - 0.5 * step_input(time)
+* The input starts at mid-scale and reaches the first level 5 ns later,
+* before the first phi1: with the .ic below and the first level (code 32)
+* applied at t = 0, the transient operating point stopped with too small a
+* step; from mid-scale dynamic gmin stepping converges.
+binp vinp_src 0 v = 0.9 + 0.5 * step_input(time) * min(1, time / 5n)
+binn vinn_src 0 v = 0.9 - 0.5 * step_input(time) * min(1, time / 5n)
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
@@ -132,8 +136,21 @@ awrite [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_error] [c7 c6 c5 c4 c3
 .save c7 c6 c5 c4 c3 c2 c1 c0 valid error i(vdd)
 .save xcore.r1p xcore.r1n xcore.tap4
 
+* Start every CMFB control node near its settled value and every residue
+* at the common mode, as the staircases do. With the extracted front cell,
+* no .ic and the first level applied at t = 0, gmin and source stepping
+* failed and the transient operating point ran past 40 minutes. The first
+* segment of 32 conversions settles well before the change.
+.ic v(xcore.xs1.xres.xota_vctrl)=0.75 v(xcore.xs2.xres.xota_vctrl)=0.75
+.ic v(xcore.xs3.xota.vctrl)=0.75 v(xcore.xs4.xota.vctrl)=0.75
+.ic v(xcore.xs5.xota.vctrl)=0.75 v(xcore.xs6.xota.vctrl)=0.75
+.ic v(xcore.r1p)=0.9 v(xcore.r1n)=0.9 v(xcore.r2p)=0.9 v(xcore.r2n)=0.9
+.ic v(xcore.r3p)=0.9 v(xcore.r3n)=0.9 v(xcore.r4p)=0.9 v(xcore.r4n)=0.9
+.ic v(xcore.r5p)=0.9 v(xcore.r5n)=0.9 v(xcore.r6p)=0.9 v(xcore.r6n)=0.9
+
+* 1 ns maximum step, as the 10 MS/s staircase (runs/step_check.md)
 .option klu pivrel=0.1
-.tran 5n {stop_time}
+.tran 1n {stop_time}
 
 * ---------------------------------------------------------------------------
 * Codes and common mode of every conversion

@@ -13,7 +13,9 @@
 * KLU with a pivot threshold of 0.1: with the default of 0.001 the solves
 * through the long quiet phases were too inexact for Newton, whose
 * iterations per time point rose about fivefold (design note 4.14).
+* A 20 ns step through the quiet phases gave the same 64 codes as 10 ns
+* at every corner (runs/step_check.md, section 6).
 .option klu pivrel=0.1
-.tran 10n {stop_time}
+.tran 20n {stop_time}
 .include staircase.control
 .end

@@ -379,3 +379,21 @@ and its fix. Figures are from schematic simulations at the corner named.
    decide slowly. The reported error at ±0.18 V was about that much too
    large. The bench reads VREF 40 ns into the sampling phase, where it
    holds its static value.
+
+4.18 Operating point of the speed toggle
+   The speed-toggle deck started from a plain operating point. With the
+   extracted front cells, gmin and source stepping failed and the transient
+   operating point ran past the record's 40-minute limit. With the .ic of
+   the staircases added, it stopped with too small a step while the first
+   level (code 32) was applied at t = 0. The input now starts at mid-scale
+   and reaches its first level 5 ns later, before the first phi1, and
+   dynamic gmin stepping completes.
+
+4.19 Common mode of the speed toggle
+   In the speed-toggle run of the extracted converter every code is right
+   from the third conversion after each change, but the stage-1 output
+   common mode of one level still moves by up to 3.7 mV (1 MS/s) and
+   5.0 mV (10 MS/s) between the last two cycles of four, so the 2 mV band
+   of the record finds no settled state. The record now also gives the
+   code recovery, which is what a user discards. The common-mode figure
+   stays unmeasured (runs/speed_toggle.md).

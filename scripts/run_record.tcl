@@ -322,17 +322,19 @@ proc speed_toggle_record {infos} {
     set notes {}
     foreach path [glob -nocomplain [file join $folder sim spec * * post.log] [file join $folder sim spec * * run.log]] {
         foreach line [split [read_text $path] \n] {
-            if {[regexp {^(recovery_\S+|power_\S+|return_code_diff_lsb)\s*=\s*(\S+)$} $line - name value]} {
+            if {[regexp {^((?:code_)?recovery_\S+|power_\S+|return_code_diff_lsb)\s*=\s*(\S+)$} $line - name value]} {
                 dict set figures $name $value
-            } elseif {[regexp {^recovery_\S+: (.*)$} $line - note]} {
+            } elseif {[regexp {^(?:code_)?recovery_\S+: (.*)$} $line - note]} {
                 lappend notes $note
             }
         }
     }
     set figure_rows {}
     foreach {name label unit} {
-        recovery_1msps_conversions  {Recovery after the change to 1 MS/s}   conversions
-        recovery_10msps_conversions {Recovery after the change to 10 MS/s}  conversions
+        code_recovery_1msps_conversions  {Codes settled after the change to 1 MS/s}  conversions
+        code_recovery_10msps_conversions {Codes settled after the change to 10 MS/s} conversions
+        recovery_1msps_conversions  {Codes and common mode settled after the change to 1 MS/s}   conversions
+        recovery_10msps_conversions {Codes and common mode settled after the change to 10 MS/s}  conversions
         return_code_diff_lsb        {Settled codes at 10 MS/s, after against before} LSB
         power_10msps_mw             {Supply power, last four conversions at 10 MS/s before the change} mW
         power_1msps_mw              {Supply power, last four conversions at 1 MS/s} mW
@@ -363,12 +365,12 @@ at the centres of codes 32, 224, 104 and 152, through three segments:
 
 | Segment | Rate | Speed pin | Conversions |
 |---|---|---|---|
-| first | 10 MS/s | high | 32, from the operating point |
+| first | 10 MS/s | high | 32, from the start state of the staircases (.ic) |
 | slow | 1 MS/s | low | 20 |
 | back | 10 MS/s | high | 20 |
 
 The speed pin and the phases change together, at the rising edge of the
-first phi1 of the new rate. The deck runs with KLU, a 5 ns maximum step and
+first phi1 of the new rate. The deck runs with KLU, a 1 ns maximum step and
 xtrtol=7. A conversion is pure when every period from its sampling to its
 code runs at one rate. The four pure conversions that end each segment give
 the settled code and the settled stage-1 output common mode (against tap 4,
@@ -376,7 +378,8 @@ the settled code and the settled stage-1 output common mode (against tap 4,
 the conversions sampled at the new rate, first included, up to the one from
 which every code equals its settled code and every common mode lies within
 2 mV of its settled value, and the segment must end on two cycles of four
-that agree.
+that agree. The code recovery counts the same way on the codes alone, and
+gives the conversions that a user discards after a change.
 
 ## 2. Recovery
 

@@ -105,8 +105,9 @@ proc speed_toggle::segments {rows} {
 # the first of the segment up to the one from which every code equals its
 # settled code and every common mode lies within the band. The segment
 # must end with two cycles that agree, or it shows no settled state and
-# the recovery is -1.
-proc speed_toggle::recovery {rows first last} {
+# the recovery is -1. With codes_only set the common mode is not looked at,
+# which gives the conversions a user discards after a change.
+proc speed_toggle::recovery {rows first last {codes_only 0}} {
     variable cycle
     variable cm_band
     if {$last - $first + 1 < 2 * $cycle} {
@@ -122,7 +123,7 @@ proc speed_toggle::recovery {rows first last} {
         set row [lindex $rows $k]
         set goal [dict get $settled [expr {$k % $cycle}]]
         if {[dict get $row code] != [dict get $goal code]} break
-        if {abs([dict get $row cm] - [dict get $goal cm]) > $cm_band} break
+        if {!$codes_only && abs([dict get $row cm] - [dict get $goal cm]) > $cm_band} break
         set recovered $k
     }
     if {$recovered > $last - 2 * $cycle + 1} {

@@ -43,6 +43,17 @@ foreach row $rows {
 set failed 0
 foreach segment [lrange $segments 1 end] {
     lassign $segment first last rate
+    set name [format "code_recovery_%gmsps_conversions" $rate]
+    if {[catch {speed_toggle::recovery $rows $first $last 1} count]} {
+        puts stderr $count
+        set failed 1
+    } elseif {$count < 0} {
+        puts "$name: the [format %g $rate] MS/s segment from conversion $first shows no settled codes by conversion $last"
+        set failed 1
+    } else {
+        puts "$name = $count"
+    }
+
     set name [format "recovery_%gmsps_conversions" $rate]
     if {[catch {speed_toggle::recovery $rows $first $last} count]} {
         puts stderr $count

@@ -140,4 +140,24 @@ test recovery-10 {a segment shorter than two cycles fails} -body {
     speed_toggle::recovery [steady 16 1.0] 0 6
 } -returnCodes error -match glob -result {*shorter than two cycles*}
 
+test recovery-11 {codes only: a common-mode miss is not counted} -body {
+    set rows [change [change [steady 16 1.0] 1 code 31] 5 cm 1.0]
+    list [speed_toggle::recovery $rows 0 15 1] [speed_toggle::recovery $rows 0 15]
+} -result {3 7}
+
+test recovery-12 {codes only: a late code miss still counts} -body {
+    set rows [change [change [steady 16 1.0] 1 cm 1.0] 5 code 31]
+    speed_toggle::recovery $rows 0 15 1
+} -result 7
+
+test recovery-13 {codes only: last cycles whose common mode differs are settled} -body {
+    set rows [change [steady 16 1.0] 9 cm 12.0]
+    list [speed_toggle::recovery $rows 0 15 1] [speed_toggle::recovery $rows 0 15]
+} -result {1 -1}
+
+test recovery-14 {codes only: last cycles whose codes differ show no settled state} -body {
+    set rows [change [steady 16 1.0] 9 code 40]
+    speed_toggle::recovery $rows 0 15 1
+} -result -1
+
 cleanupTests

@@ -1,8 +1,8 @@
 # LUMPA staircase time step
 
-The staircase decks run with a maximum step of 5 ns at 10 MS/s and 10 ns at
+The staircase decks run with a maximum step of 1 ns at 10 MS/s and 20 ns at
 1 MS/s through the quiet parts of the clock phases, while the phase edges set
-their own points. This record compares the codes of those steps with runs
+their own points. The sections below follow the steps used over time. This record compares the codes of those steps with runs
 at a 0.2 ns maximum step, made outside CI with `signoff sim` at tt. Every
 run below simulates the whole converter in transistors with the correction
 logic in co-simulation, KLU and xtrtol = 7.
@@ -146,3 +146,42 @@ commit the typical 10 MS/s staircase was run again with `signoff sim` (the
 |---|---|---|---|---|
 | 10 MS/s, `signoff sim` | 1 ns | tt | every code ideal (0 to 255), error 0.000 LSB | 23.1 |
 | 10 MS/s, ngspice on the same deck | 0.2 ns | tt | the same 64 codes | 37.3 |
+
+## 6. Cost trials on commit 85d5275
+
+The ss_cold 10 MS/s staircase took 21.0 to 21.8 CPU minutes in CI, over
+the aim of 20 minutes for one run. The trials below were made outside CI.
+The first ones ran ngspice on the ss_cold deck that `signoff sim` wrote, cut
+to its warm-up and eight levels, with `rusage` after the run, four or
+six simulations at a time.
+
+| Trial | Timepoints (rejected) | Iterations | Codes | CPU s |
+|---|---|---|---|---|
+| 1 ns step, as CI | 6,846 (2,070) | 38,434 | 0 5 10 15 16 21 26 31 | 341 |
+| 2 ns step | 6,159 (2,137) | 36,831 | the same | 319 |
+| 2 ns step, itl4 = 30 | 6,159 (2,137) | 36,831 | the same | 291 |
+| 2 ns step, xtrtol = 10 | 5,205 (1,556) | 31,490 | 0 5 11 15 16 20 26 31 | 252 |
+
+The iteration limit changed no point, so the 10 % between its two runs is
+the load of the machine. A looser truncation tolerance moved two codes and
+was dropped. The 1 MS/s deck cut the same way took 346 s at 10 ns and
+333 s at 20 ns, with the same eight codes.
+
+The whole staircases were then run with `signoff sim` on the changed decks,
+six at a time beside the speed-toggle record.
+
+| Run | Step | Corner | Result | Wall-clock minutes |
+|---|---|---|---|---|
+| 10 MS/s | 2 ns | ss_cold | every code ideal, error 0.000 LSB | 20.0 |
+| 10 MS/s | 2 ns | tt | stopped unfinished | over 30 |
+| 10 MS/s | 2 ns | ff_hot | stopped unfinished | over 30 |
+| 1 MS/s | 20 ns | tt | every code ideal, error 0.000 LSB | 19.6 |
+| 1 MS/s | 20 ns | ss_cold | every code ideal, error 0.000 LSB | 21.1 |
+| 1 MS/s | 20 ns | ff_hot | every code ideal, error 0.000 LSB | 16.9 |
+
+At tt and ff_hot the 2 ns step made the 10 MS/s run longer than the 19 to
+20 minutes of the 1 ns step in CI, as the 5 ns step did before (design
+note 4.12), so the 10 MS/s deck keeps 1 ns. The 1 MS/s deck now runs at
+20 ns, which gave the same 64 codes at every corner as its 10 ns step in CI
+and as the 0.2 ns runs of section 5 (those on the tree with 240 fF flash
+loads). The ss_cold 10 MS/s run stays over the aim of 20 CPU minutes.
