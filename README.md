@@ -94,7 +94,7 @@ commit.
 |---|---|---|
 | `runs/crossings.md` | the shortest bench of each block at the crossings of the corner ranges (extracted front cells, schematic elsewhere) | every row met at every crossing but the typical start-up goal, a stretch row judged there outside tt (2.004 us at ss_cold_low against 2); the 10 MS/s phase margin at ff_hot_low is 60.6 deg against 60 (section 5) |
 | `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic) | every switch within its budget, sampling gates 4.82 and 9.62 kohm against 5 and 10 |
-| `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (extracted front cells, schematic elsewhere) | no figure: the run of commit 7e8a52f reached its 40-minute limit (section 5) |
+| `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (extracted front cells, schematic elsewhere) | every code right from the third conversion after each change; the common mode meets no 2 mV settled state (section 5) |
 | `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic) | mirror ratio sigma 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% |
 | `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step | every code ideal and the same as with the CI step: 10 MS/s (1 ns in CI) at tt on the final tree and at every corner on the tree with 240 fF flash loads, 1 MS/s (10 ns in CI) at tt on that tree (section 5) |
 
@@ -204,11 +204,15 @@ Beyond the items of `signoff/pending`, the following are open.
   levels on the tree whose flash inputs carried 240 fF, where it read the
   same 64 ideal codes as the 10 ns step. It was not repeated on the final
   tree with 1 pF (`runs/step_check.md` section 5).
-- The speed toggle on the current tree reached its 40-minute limit without
-  a figure (`runs/speed_toggle.md`). The earlier run, on the schematic of
-  commit 7a65b19, before the front cell was drawn and the front OTA
-  widened, recovered in 6 conversions after the change to 1 MS/s and in 12
-  after the change back to 10 MS/s.
+- The speed toggle of the extracted converter (`runs/speed_toggle.md`, run
+  of 18:13 UTC on the deck and scripts of commit 3320550) gives every code
+  right from the third conversion after the change to 1 MS/s and after the
+  change back to 10 MS/s. Its stage-1 output common mode still moves by up
+  to 3.7 mV (1 MS/s) and 5.0 mV (10 MS/s) between the last two cycles of
+  four, so the record's 2 mV band finds no settled state and the run ends
+  with exit status 1 (design note 4.19). The deck now starts from the
+  state of the staircases and ramps its input from mid-scale, because its
+  operating point did not converge (design note 4.18).
 - The switch on-resistance sweep was made on the schematic before the front
   cell was drawn (`runs/switch_sweep.md`), and the switches have not
   changed since.
