@@ -126,3 +126,11 @@ trim-mirror:
 	    cat $(BUILD)/trim_mirror/$$corner.txt; \
 	    [ $$status -eq 0 ] || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Datasheet curves from the last sign-off run of lumpa.toml
+# ---------------------------------------------------------------------------
+.PHONY: plots
+
+plots:
+	tclsh scripts/plots.tcl $(BUILD)/signoff/lumpa/spec doc

@@ -39,32 +39,32 @@ xclock vdd 0 phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb lumpa_clockgen
 * ---------------------------------------------------------------------------
 * Input
 * ---------------------------------------------------------------------------
-* Twenty warm-up periods at 0 V, then eleven levels that visit D = +1, -1
+* Six warm-up periods at 0 V, then eleven levels that visit D = +1, -1
 * and 0 in turn. Each level is set 25 ns before the phi1 that samples it.
 vinp inp_src 0 pwl(0 0.9
-+ 1985n 0.900 1986n 1.140
-+ 2085n 1.140 2086n 0.660
-+ 2185n 0.660 2186n 0.945
-+ 2285n 0.945 2286n 1.050
-+ 2385n 1.050 2386n 0.750
-+ 2485n 0.750 2486n 0.855
-+ 2585n 0.855 2586n 0.990
-+ 2685n 0.990 2686n 0.810
-+ 2785n 0.810 2786n 0.900
-+ 2885n 0.900 2886n 1.100
-+ 2985n 1.100 2986n 0.700)
++ 585n 0.900 586n 1.140
++ 685n 1.140 686n 0.660
++ 785n 0.660 786n 0.945
++ 885n 0.945 886n 1.050
++ 985n 1.050 986n 0.750
++ 1085n 0.750 1086n 0.855
++ 1185n 0.855 1186n 0.990
++ 1285n 0.990 1286n 0.810
++ 1385n 0.810 1386n 0.900
++ 1485n 0.900 1486n 1.100
++ 1585n 1.100 1586n 0.700)
 vinn inn_src 0 pwl(0 0.9
-+ 1985n 0.900 1986n 0.660
-+ 2085n 0.660 2086n 1.140
-+ 2185n 1.140 2186n 0.855
-+ 2285n 0.855 2286n 0.750
-+ 2385n 0.750 2386n 1.050
-+ 2485n 1.050 2486n 0.945
-+ 2585n 0.945 2586n 0.810
-+ 2685n 0.810 2686n 0.990
-+ 2785n 0.990 2786n 0.900
-+ 2885n 0.900 2886n 0.700
-+ 2985n 0.700 2986n 1.100)
++ 585n 0.900 586n 0.660
++ 685n 0.660 686n 1.140
++ 785n 1.140 786n 0.855
++ 885n 0.855 886n 0.750
++ 985n 0.750 986n 1.050
++ 1085n 1.050 1086n 0.945
++ 1185n 0.945 1186n 0.810
++ 1285n 0.810 1286n 0.990
++ 1385n 0.990 1386n 0.900
++ 1485n 0.900 1486n 0.700
++ 1585n 0.700 1586n 1.100)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
@@ -91,12 +91,12 @@ cload3n r2n 0 250f
 
 * A 1 ns step lets the StrongARM comparators resolve wrongly.
 .option klu
-.tran 0.2n 3110n
+.tran 0.2n 1710n
 
 * ---------------------------------------------------------------------------
 * Residue error
 * ---------------------------------------------------------------------------
-* Level k is sampled in the phi1 that rises at 10 ns + (20 + k) * 100 ns and
+* Level k is sampled in the phi1 that rises at 10 ns + (6 + k) * 100 ns and
 * its residue is read 40 ns after the following phi2 reaches half swing.
 * D comes from the applied level, so a wrong comparator decision counts
 * as a residue error. VREF is read at the reference pins late in the
@@ -120,8 +120,8 @@ while k < length(levels)
   if vin < -0.125
     let dac = -1
   end
-  let tread = 10n + (20 + k) * 100n + 50.5n + 40n
-  let tref  = 10n + (20 + k) * 100n + 40n
+  let tread = 10n + (6 + k) * 100n + 50.5n + 40n
+  let tref  = 10n + (6 + k) * 100n + 40n
   meas tran refp find v(vrefp) at=$&tref
   meas tran refn find v(vrefn) at=$&tref
   let vref = refp - refn

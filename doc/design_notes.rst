@@ -397,3 +397,51 @@ and its fix. Figures are from schematic simulations at the corner named.
    of the record finds no settled state. The record now also gives the
    code recovery, which is what a user discards. The common-mode figure
    stays unmeasured (runs/speed_toggle.md).
+
+4.20 Warm-up of the settling bench
+   mdac1_settle kept twenty warm-up periods from before its control nodes
+   were started near their settled values (note 4.15). With six, the
+   residue errors at tt, ss_cold and ff_hot read 0.781, 0.827 and
+   1.052 mV against 0.782, 0.830 and 1.054 mV with twenty (clean-clone CI
+   of commit 3320550), and each run takes about 1.9 CPU minutes instead
+   of 4.1. The bench now warms up for six periods.
+
+5. Real-number model
+====================
+
+5.1 Stage fit without one decision
+   The first block run of the model held six levels chosen so that, with
+   ideal stages, every stage would see each of the three decisions. Under
+   mismatch the residues drift from their ideal values stage by stage, and
+   stage 6 of one sample saw no decision of -1, so the fit, which asked for
+   all three, failed. Two decisions fix gain, weight and offset as well,
+   because the weight is the same for +1 and -1, so the fit now asks for
+   two and at least three points.
+
+5.2 Decisions taken from the levels
+   A fit that took each stage's decision from its input level would charge
+   a comparator offset to the residue. The block run reads each stage's
+   comparator outputs before the logic captures them, and the fit uses the
+   decision that the MDAC applied.
+
+5.3 Noise read as a square root
+   ngspice integrates .noise to volts rms in onoise_total. The first noise
+   run took its square root once more and read 10 mV for the front stage
+   instead of 104 uV, the kT/C value of 2 × 500 fF.
+
+5.4 SNDR of the over-range record
+   The histogram needs a sine slightly over full scale, but its clipped
+   peaks count as distortion: an ideal 8-bit quantizer reads 41.45 dB on
+   that record. SNDR is taken from a second record 0.5 dB below full scale.
+
+5.5 Reset at time zero
+   A reset that is low from time zero is no event for the logic, so its
+   registers stay unknown until the first clock edge. The model bench and
+   the logic testbenches pulse rst_n after start-up, as the converter
+   decks do.
+
+5.6 Icarus limits
+   Icarus 13 has no unpacked structs, associative arrays or string case
+   items, and a bit select of a member of an array of packed structs
+   stopped its elaboration. The model keeps its decisions in plain arrays
+   and reads its parameter names with if and else.

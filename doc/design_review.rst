@@ -241,3 +241,58 @@ table gives each case with its severity, fix and cover, as in section 1.
      - None needed. The worst trip-point error stays inside half the
        overlap.
      - project row comparator_offset, 30 samples at every corner
+   * - M1
+     - Under mismatch the residues drift from their ideal values stage by
+       stage, and the held levels of the model's block run left stage 6 of
+       one sample without a decision of -1, so a fit that asked for all
+       three decisions failed.
+     - serious
+     - The fit asks for two decisions and three points, which fix gain,
+       weight and offset because the weight is shared by +1 and -1
+       (design note 5.1). It uses the decisions that the comparators took.
+     - tests/model_fit.test (residue-6, residue-10, residue-11) and the
+       model rows at every corner and sample
+   * - M2
+     - The sine histogram needs a record over full scale, whose clipped
+       peaks read as distortion: an ideal quantizer gives 41.45 dB there.
+     - serious
+     - SNDR comes from a second record 0.5 dB below full scale (design
+       note 5.4).
+     - tests/sine_histogram.test (sndr-1) and model_sndr
+   * - M3
+     - Twelve stage comparators searched at one clock edge kick taps 3 and
+       5 together and read trip points 12.8 mV inside ±VREF/4, where the
+       converter fires six at a time.
+     - minor
+     - The model's threshold run clocks odd stages and the flash on one
+       phase and even stages on the other, as the converter does.
+     - tests/model.test (thresholds) and the model rows
+   * - M4
+     - The model's stage noise holds the sampled kT/C noise of .noise but
+       not the OTA's noise in the hold phase, so model_sndr reads high.
+     - minor
+     - None yet. The row is a stretch row, and the gap stands in
+       signoff/pending as model_ota_noise.
+     - not covered
+   * - M5
+     - A reset held low from time zero is no event for the logic, whose
+       registers then stay unknown until the first clock edge.
+     - minor
+     - Every bench pulses rst_n after start-up (design note 5.5).
+     - logic_reset, and the model bench's check of valid on every code
+   * - M6
+     - A layout slip in the front residue cell that changes its wiring
+       fails LVS, and signoff then writes no netlist, so such a slip cannot
+       reach the model rows.
+     - minor
+     - The planted circuit fault leaves one Cf unit unconnected in the
+       schematic and the layout script alike, so LVS passes and only the
+       model rows see it.
+     - [[fault]] front_cf_open against model_dnl
+   * - M7
+     - The speed toggle deck's operating point did not converge with the
+       extracted front cells, so the record ran past its limit.
+     - minor
+     - The deck starts as the staircases do and ramps its input from
+       mid-scale (design note 4.18).
+     - runs/speed_toggle.md

@@ -54,3 +54,65 @@ proc bench::ngspice {folder deck text} {
     close $handle
     return $output
 }
+
+# ---------------------------------------------------------------------------
+# Whole-core decks
+# ---------------------------------------------------------------------------
+# The parents of the leaf cells come from cells/, without their .include
+# lines, because the leaves come from signoff's netlist. Returns the path
+# of the file written in the folder.
+proc bench::parents {root folder} {
+    set path [file join $folder core_parents.spice]
+    set out [open $path w]
+    foreach name {lumpa_stage_front lumpa_stage_rear lumpa_flash lumpa_core} {
+        set handle [open [file join $root cells $name.spice] r]
+        foreach line [split [read $handle] "\n"] {
+            if {![string match -nocase .include* [string trim $line]]} {
+                puts $out $line
+            }
+        }
+        close $handle
+    }
+    close $out
+    return $path
+}
+
+# Supply, static pins, references through 25 ohm and 2 nH, and the two
+# phases at 10 MS/s through 50 ohm
+proc bench::core_sources {vdd} {
+    return "vdd    vdd   0 $vdd
+vspeed speed 0 $vdd
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 $vdd
+vimon  imon  0 0.9
+
+vrefp_src vrefp_a 0 1.15
+lrefp     vrefp_a vrefp_b 2n
+rrefp     vrefp_b vrefp 25
+vrefn_src vrefn_a 0 0.65
+lrefn     vrefn_a vrefn_b 2n
+rrefn     vrefn_b vrefn 25
+
+vphi1 phi1_src 0 pulse(0 $vdd 10n 1n 1n 45n 100n)
+vphi2 phi2_src 0 pulse(0 $vdd 60n 1n 1n 45n 100n)
+rphi1 phi1_src phi1 50
+rphi2 phi2_src phi2 50
+"
+}
+
+# The core, and the start state of the staircases: every CMFB control node
+# near its settled value and every residue at the common mode
+proc bench::core_instance {} {
+    return "xcore vdd 0 vinp vinn vrefp vrefn phi1 phi2 speed trim0 trim1 trim2 trim3 imon
++ q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo f0 f1 f2 lumpa_core
+
+.ic v(xcore.xs1.xres.xota_vctrl)=0.75 v(xcore.xs2.xres.xota_vctrl)=0.75
+.ic v(xcore.xs3.xota.vctrl)=0.75 v(xcore.xs4.xota.vctrl)=0.75
+.ic v(xcore.xs5.xota.vctrl)=0.75 v(xcore.xs6.xota.vctrl)=0.75
+.ic v(xcore.r1p)=0.9 v(xcore.r1n)=0.9 v(xcore.r2p)=0.9 v(xcore.r2n)=0.9
+.ic v(xcore.r3p)=0.9 v(xcore.r3n)=0.9 v(xcore.r4p)=0.9 v(xcore.r4n)=0.9
+.ic v(xcore.r5p)=0.9 v(xcore.r5n)=0.9 v(xcore.r6p)=0.9 v(xcore.r6n)=0.9
+"
+}

@@ -8,6 +8,7 @@ missing=""
 command -v tclsh >/dev/null 2>&1 || missing="$missing tcl"
 command -v make  >/dev/null 2>&1 || missing="$missing make"
 echo 'package require tcltest 2' | tclsh >/dev/null 2>&1 || missing="$missing tcl"
+echo 'package require math::fourier' | tclsh >/dev/null 2>&1 || missing="$missing tcllib"
 command -v ngspice  >/dev/null 2>&1 || missing="$missing ngspice"
 command -v iverilog >/dev/null 2>&1 || missing="$missing iverilog"
 
