@@ -31,7 +31,7 @@ $(COSIM): benches/lumpa_cosim.sv rtl/lumpa_correct.sv | deps
 # ---------------------------------------------------------------------------
 sim: rtl extracted
 	signoff sim signoff/lumpa.toml staircase_10msps --corner tt --out $(BUILD)/signoff/sim
-	@cat $(BUILD)/signoff/sim/spec/staircase_10msps/tt/post.log
+	@grep -v '^model parameter' $(BUILD)/signoff/sim/spec/staircase_10msps/tt/command.log
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -229,6 +229,12 @@ repeat 2
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  * loop gain and phase for the datasheet (make plots)
+  if $pass = 1
+    wrdata hold_loop_10msps.txt loop_db loop_deg
+  else
+    wrdata hold_loop_1msps.txt loop_db loop_deg
+  end
   let ratio = mag(vin / vy)
   meas ac tlow find loop_db at=1k
   meas ac plow find loop_deg at=1k

@@ -445,3 +445,16 @@ and its fix. Figures are from schematic simulations at the corner named.
    items, and a bit select of a member of an array of packed structs
    stopped its elaboration. The model keeps its decisions in plain arrays
    and reads its parameter names with if and else.
+
+5.7 A front-cell fault that LVS hides from the model
+   The first circuit fault for the model rows mistyped one Cf unit's net in
+   the layout script alone. LVS then failed in the extraction that
+   `make extracted` runs, so no netlist reached the model. The fault now
+   makes the same slip in the schematic and the layout script, which
+   match, and only the model rows see it. Its faulted converter clips, its
+   sine reaches no code below 21, and the histogram, which sets offset and
+   amplitude from the end codes, gives no DNL. The model bench then counts
+   the codes the record never reaches as missing codes, and the fault is
+   judged on model_missing_codes. Each faulted model run takes about 6 CPU
+   minutes, so the nine runs of the fault would take CI past its budget of
+   160 CPU minutes, and the fault runs at a release.

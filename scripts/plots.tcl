@@ -2,8 +2,8 @@
 # plots.tcl  datasheet curves from a sign-off run
 # ---------------------------------------------------------------------------
 # Generator of doc/staircase.png, doc/model_dnl_inl.png,
-# doc/model_spectrum.png and doc/trim_imon.png (make plots). Each plot is
-# drawn with ImageMagick's draw commands.
+# doc/model_spectrum.png, doc/trim_imon.png and doc/hold_loop.png (make
+# plots). Each plot is drawn with ImageMagick's draw commands.
 package require Tcl 8.6
 package require math::fourier
 
@@ -193,14 +193,8 @@ proc plot::spectrum {path png} {
     set codes [sinehist::read_codes $path 8]
     set count [llength $codes]
     set mean [expr {[tcl::mathop::+ {*}$codes] / double($count)}]
-    set data {}
-    set index 0
-    foreach code $codes {
-        # Hann window against leakage of the few clipped-free tones
-        set window [expr {0.5 - 0.5 * cos(2 * 3.141592653589793 * $index / $count)}]
-        lappend data [list [expr {($code - $mean) * $window}] 0.0]
-        incr index
-    }
+    # the record is coherent, so no window is needed
+    set data [lmap code $codes {list [expr {$code - $mean}] 0.0}]
     set spectrum [math::fourier::dft $data]
     set powers {}
     for {set bin 1} {$bin < $count / 2} {incr bin} {
@@ -215,8 +209,42 @@ proc plot::spectrum {path png} {
         incr bin
     }
     write $png [list \
-        [list "Output spectrum, 10 MS/s, 0.5 dB below full scale, tt (model)" "Frequency (MHz)" "Power (dBc)" \
+        [list "Output spectrum, 10 MS/s, 0.5 dB below full scale, tt, mismatch sample 1 (model)" "Frequency (MHz)" "Power (dBc)" \
             {0 5} {-120 5} [list [list "#1f4e9c" $points line]]]]
+}
+
+# wrdata rows of the hold-loop bench: frequency, gain (dB), frequency, phase
+proc plot::loop_curves {path} {
+    if {![file readable $path]} {
+        error "plots: no loop file $path"
+    }
+    set handle [open $path r]
+    set gain {}
+    set phase {}
+    foreach line [split [read $handle] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 4} {
+            close $handle
+            error "plots: unreadable loop row '$line' in $path"
+        }
+        lassign $fields frequency db - degrees
+        lappend gain [expr {log10($frequency)}] $db
+        lappend phase [expr {log10($frequency)}] $degrees
+    }
+    close $handle
+    return [list $gain $phase]
+}
+
+proc plot::loop {folder png} {
+    lassign [loop_curves [file join $folder hold_loop_10msps.txt]] gain_fast phase_fast
+    lassign [loop_curves [file join $folder hold_loop_1msps.txt]] gain_slow phase_slow
+    write $png [list \
+        [list "Stage-1 hold-loop gain, tt, 10 MS/s (blue) and 1 MS/s (red) bias (extracted)" "log10 frequency (Hz)" "Gain (dB)" \
+            {1 10} {-40 80} [list [list "#1f4e9c" $gain_fast line] [list "#c0392b" $gain_slow line]]] \
+        [list "Hold-loop phase (extracted)" "log10 frequency (Hz)" "Phase (deg)" \
+            {1 10} [range [concat [lmap {x y} $phase_fast {set y}] [lmap {x y} $phase_slow {set y}]]] \
+            [list [list "#1f4e9c" $phase_fast line] [list "#c0392b" $phase_slow line]]]]
 }
 
 proc plot::trim {log png} {
@@ -259,6 +287,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         plot::linearity [file join $spec model tt_sample_1 model_histogram.txt] [file join $doc model_dnl_inl.png]
         plot::spectrum [file join $spec model tt_sample_1 model_sine.txt] [file join $doc model_spectrum.png]
         plot::trim [file join $spec bias_trim tt_temp_27_vdd_1.7_sample_1 bias_trim.log] [file join $doc trim_imon.png]
+        plot::loop [file join $spec mdac1_loop tt] [file join $doc hold_loop.png]
     } message]} {
         puts stderr "plots: $message"
         exit 1

@@ -18,31 +18,34 @@ simulates.
                  └──────────┴──────────┴─ correction logic ─┴──────────┴─────────┘
                                                │
  bias generator, reference ladder, clock generator      code[7:0], valid, error
-```
 
 ## 1. Results
 
 The figures below come from the sign-off run of the clean-clone CI of
-commit 93942d6 (`bash .ci/run` in a fresh clone with an empty HOME and a
-copy of the shared documents beside it, 8 cores, started 2026-12-21 15:33
-UTC), read from its run folders and its report. Its verdict was SIGNOFF
-OPEN for lumpa.toml (every failed item on the pending list) and SIGNOFF
-PASS for lumpa_residue_front.toml, and .ci/run ended with 90 passed,
-0 failed. Stages 1 and 2 of every converter bench, and the stage-1
-benches, simulate the extracted netlist of the drawn front residue cell,
-with the fingers of each transistor merged (section 1.1). The rear stages,
-the flash, the bias generator, the ladder and the clock generator are
-simulated from their schematics with estimated wire loads. The table gives
-the worst value at each corner, the range over ten mismatch samples at
-1.7 V and 1.9 V for the bias rows, and the worst of 30 samples for the
-comparator offset.
+commit 4043eb3 (`bash .ci/run` in a fresh clone with an empty HOME and a
+copy of the shared documents beside it, 8 cores, started 2026-12-21 19:00
+UTC), read from its run folders and its report. Both configurations ended
+with SIGNOFF PASS, and .ci/run ended with 175 passed, 0 failed. Stages 1
+and 2 of every converter bench simulate the extracted netlist of the drawn
+front residue cell, with the fingers of each transistor merged (section
+1.1). The rear stages, the flash, the bias generator, the ladder and the
+clock generator are simulated from their schematics with estimated wire
+loads. The model rows come from the real-number model, whose parameters
+come from block runs of those same netlists at the corner and mismatch
+sample of the run (section 1.3). The table gives the worst value at each
+corner, over three mismatch samples for the model rows, ten samples at
+1.7 V and 1.9 V for the bias rows and 30 samples for the comparator offset.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Staircase error, 10 MS/s (extracted front cells) | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB |
-| Staircase error, 1 MS/s (extracted front cells) | 1 LSB | 0.000 LSB | | |
-| Power, 10 MS/s | 12 mW | 3.17 mW | | |
-| Power, 1 MS/s | 1.8 mW | 0.74 mW | | |
+| Staircase error, 10 MS/s (transistors) | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB |
+| Staircase error, 1 MS/s (transistors) | 1 LSB | 0.000 LSB | | |
+| Model against transistor codes, 10 MS/s staircase | 1 LSB | 0 | 0 | 0 |
+| DNL by sine histogram, 3 samples (model) | 0.6 LSB | 0.132 LSB | 0.132 LSB | 0.124 LSB |
+| Missing codes, 3 samples (model) | 0 | 0 | 0 | 0 |
+| SNDR, 3 samples, stretch (model, noise from .noise) | 47 dB | 49.16 dB | 49.18 dB | 49.11 dB |
+| Power, 10 MS/s (transistors) | 12 mW | 3.17 mW | | |
+| Power, 1 MS/s (transistors) | 1.8 mW | 0.74 mW | | |
 | Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 68.3 dB | 68.6 dB | 65.7 dB |
 | Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 66.3 dB | 65.6 dB | 66.2 dB |
 | Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 87.3 deg | 97.4 deg | 83.4 deg |
@@ -52,13 +55,18 @@ comparator offset.
 | Bias error after trim, 27 C (schematic), all corners | 5% | -3.12 to 2.17% over 60 samples | | |
 | Device stress, front cell (extracted) and rear MDAC (project row) | 1.95 V | 1.889 V | 1.768 V | 1.926 V |
 | Comparator trip-point error with ladder, 30 samples (project row, schematic) | 62.5 mV | 22.2 mV (worst of 90) | | |
+| Logic testbench failures (RTL) | 0 | 0 | | |
+| Output bits unknown after reset (RTL, Icarus) | 0 | 0 | | |
+| Setup and hold slack, slow and fast corners, 5% derate (routed logic) | 0 ns | 8.389 ns and 0.145 ns | | |
+| Violations after detailed routing (routed logic) | 0 | 0 | | |
 
 Every staircase code at every corner and at both rates lies on its ideal
-code, from 0 to 255. The stage-1 output common-mode error at the first
-level is 59 mV at tt, 50 mV at ss_cold and 76 mV at ff_hot (73 mV at
-1 MS/s). The model rows (DNL, missing codes, SNDR, agreement) and the
-logic bench, reset test and flow rows are not built yet, and every such
-item is listed in `signoff/pending`.
+code, from 0 to 255, and the model gives the same 64 codes at every corner.
+The stage-1 output common-mode error at the first level is 59 mV at tt,
+50 mV at ss_cold and 76 mV at ff_hot. The datasheet, `doc/datasheet.rst`,
+gives these figures with their minimum and maximum and the model's
+parameters, and its curves are PNG files in `doc/` made by `make plots`
+(section 2). The open items are in `signoff/pending` and in section 5.
 
 ### 1.1 Front residue cell
 
@@ -69,7 +77,9 @@ Magic), LVS and extraction, and holds the residue settling of the cell
 alone, driven by bench clocks, at its own three corners. Its planted fault
 (a missing via row in the capacitor array) is caught by LVS. Its whole
 sign-off in the clean-clone CI run of section 1 ended with SIGNOFF PASS,
-and the figures of the table below come from that run. Its extraction
+and the figures of the table below come from that run (size and the
+residue error of the cell alone) or from the earlier clean-clone run of
+commit 93942d6 (transistors and wiring, from the same layout script). Its extraction
 check matches the merged netlist to the schematic, device by device.
 
 | Figure | Value | Source |
@@ -85,6 +95,51 @@ common-centroid array inside a ring of 16 dummy units, and the input pair
 is split into an ABBA pattern between dummies. A picture of the layout is
 `doc/lumpa_residue_front.png`, made by `make layout-png`.
 
+### 1.3 Real-number model
+
+`model/lumpa_model.sv` is the converter as equations: each stage decides on
+its input against two thresholds and passes on gain·v − D·weight·vref +
+offset, with its noise added at its input, and the decisions reach the
+product correction logic, `rtl/lumpa_correct.sv`, at the instants the
+converter gives them. The command bench `model` (`benches/model.tcl`) makes
+three block runs at its corner and mismatch sample through the netlist that
+signoff gives it (`scripts/model_blocks.tcl`): the whole core with held
+levels, whose residues give each stage's gain, DAC weight and offset by a
+least-squares fit (`scripts/model_fit.tcl`); a successive approximation of
+every comparator's trip point with the ladder; and .noise of a front and a
+rear stage held in the sampling phase, integrated to the sampled kT/C noise.
+It then runs the model in Icarus on a coherent sine of 65,536 conversions
+2% over full scale for the sine histogram (`scripts/sine_histogram.tcl`,
+the arcsine method of the characterisation thesis, chapter 4) and on a
+second record 0.5 dB below full scale for SNDR (a sine fit), because the
+clipped peaks of the first would read as distortion. The 10 MS/s staircase
+bench (`benches/staircase_10msps.tcl`) makes the same block runs without
+noise and runs the model on its own 64 levels for `code_diff_lsb`.
+
+The planted circuit fault `tests/faults/front_cf_open.patch` leaves one
+p-side Cf unit of the front cell unconnected, in the schematic and the
+layout script alike, so that LVS still passes and only the model sees it.
+Each of its nine model runs clips and takes about 6 CPU minutes, more than
+CI's budget leaves, so its `[[fault]]` entry runs at a release only. It was
+run by hand at every corner and sample (`runs/model_fault.md`).
+
+### 1.4 Correction logic
+
+The self-checking testbench `benches/logic_tb.sv` drives stage decisions
+and flash outputs into `rtl/lumpa_correct.sv` at the instants the
+converter gives them, with its own reference sum, and checks code, valid
+and error on 6,497 conversions: every stage value with the forbidden state
+in each stage, every flash pattern, codes 0 and 255, all 4,096 stage
+combinations, 2,400 seeded random conversions and eight resets, mid-run
+ones included. It drives the logic of the model directly, not the model's
+analog stages. `benches/logic_reset_tb.sv` counts output bits that are x or
+z after reset. `scripts/flow.sh` runs the kit's OpenROAD flow on the logic
+for sky130hd with phi1 and phi2 as clocks at 100 ns, 50 ns apart, and times
+the routed design at the slow and fast Liberty corners with a 5% derate
+(`flow/lumpa_correct/`). Two planted logic faults (an even-stage delay one
+period short, the forbidden state passed through) are caught by the
+testbench in every CI run.
+
 ### 1.2 Records outside CI
 
 The runs below are recorded in `runs/`, each with its command, date and
@@ -96,14 +151,17 @@ commit.
 | `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic) | every switch within its budget, sampling gates 4.82 and 9.62 kohm against 5 and 10 |
 | `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (extracted front cells, schematic elsewhere) | every code right from the third conversion after each change; the common mode meets no 2 mV settled state (section 5) |
 | `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic) | mirror ratio sigma 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% |
-| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step | every code ideal and the same as with the CI step: 10 MS/s (1 ns in CI) at tt on the final tree and at every corner on the tree with 240 fF flash loads, 1 MS/s (10 ns in CI) at tt on that tree (section 5) |
+| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step, and the cost trials of the steps | every code ideal and the same as with the CI step: 10 MS/s (1 ns in CI) at tt on the final tree and at every corner on the tree with 240 fF flash loads, 1 MS/s at tt on that tree; the 1 MS/s deck runs at 20 ns, which gave the same codes as 10 ns at every corner (section 6 of the record) |
+| `runs/model_fault.md` | the planted front-cell fault against the model rows, at every corner and sample | see the record (section 1.3) |
+
 
 ## 2. Use
 
 Two commands do all the set-up on a fresh machine of this project's image.
 The first runs the main job, the typical 10 MS/s staircase through the whole
-converter, and prints its 64 codes and its error. The second runs the Tcl
-tests and the sign-off of every configuration in `signoff/`.
+converter with the model on the same levels, and prints its 64 codes, its
+error and the model's difference. The second runs the Tcl tests and the
+sign-off of every configuration in `signoff/`.
 
     make sim
     make check
@@ -112,11 +170,16 @@ tests and the sign-off of every configuration in `signoff/`.
 front residue cell (`make layout`, Magic) and the netlist that the benches
 simulate for it (`make extracted`: the sign-off's extraction of that
 layout, with the fingers of each transistor merged into one line by
-`scripts/merge_fingers.tcl`). Missing Debian packages (make,
-tcl) are installed by `scripts/deps.sh`, and `.ci/run` installs procps for
-its CPU report. The
-machine image provides ngspice 45 with Icarus co-simulation, Icarus Verilog,
-the SKY130 PDK under `$PDK_ROOT` and the sign-off command.
+`scripts/merge_fingers.tcl`). Missing Debian packages (make, tcl, tcllib)
+are installed by `scripts/deps.sh`, and `.ci/run` installs procps for its
+CPU report. The machine image provides ngspice 45 with Icarus
+co-simulation, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`,
+ImageMagick, the SKY130 PDK under `$PDK_ROOT` and the sign-off command.
+
+`make plots` draws the datasheet's curves from the last sign-off run of
+`signoff/lumpa.toml`. The production trim code is chosen by
+`tclsh scripts/trim_code.tcl` from measured imon currents
+(`doc/trim_procedure.rst`).
 
 The project needs the sign-off command `signoff`, which judges the benches
 against the locked limits in `signoff/lumpa.limits.toml`. Its last line is
@@ -133,86 +196,74 @@ The table below lists the parts of the project.
 | `cells/` | hand-written SPICE, one block a file, and the parents (stages, flash, core) |
 | `layout/` | Magic script of the front residue cell and the script of its picture |
 | `rtl/` | correction logic in SystemVerilog |
-| `benches/` | ngspice decks, the co-simulation wrapper and the command benches |
-| `scripts/` | staircase, stress, trim and CPU measurements in Tcl, the finger merge of the extracted netlist, and the tool set-up |
-| `tests/` | Tcl tests of the measurements, with their cases and the planted faults |
+| `model/` | real-number model of the converter and its sine and level testbench |
+| `flow/` | OpenROAD settings and constraints of the correction logic |
+| `benches/` | ngspice decks, the co-simulation wrapper, the command benches and the logic testbenches |
+| `scripts/` | staircase, sine-histogram, model-fit, stress, trim and CPU measurements in Tcl, the model's block runs, the flow and logic scripts, the plots, the finger merge and the tool set-up |
+| `tests/` | Tcl tests of the measurements and the model, with their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and open items |
 | `runs/` | records of runs outside CI |
-| `doc/` | design review findings, design notes and the layout picture |
+| `doc/` | datasheet, trim procedure, design review findings, design notes and the PNG curves |
 
 ## 4. Run time
 
 CI prints the CPU minutes of every ngspice run that it starts, summed by
-bench (`scripts/cpu_watch.sh` samples them every 2 s). The figures below are
-from the clean-clone run of commit 93942d6 (section 1), in CPU minutes on
-one thread, summed over the runs of each bench. For its first 7 minutes one
-other simulation shared the machine. The minutes of a single staircase run
-are wall-clock minutes between its deck and its result in the run folders,
-on one thread.
+bench (`scripts/cpu_watch.sh` samples them every 2 s). The figures below
+are from the clean-clone run of section 1, in CPU minutes on one thread,
+summed over the runs of each bench. No other simulation shared the
+machine during the run. The logic bench
+runs in Icarus and the flow in OpenROAD, which the sampler does not count:
+the logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
+(measured with `/usr/bin/time` outside CI).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| staircase_10msps (1 ns step) | tt, ss_cold, ff_hot (19.9, 21.8 and 18.8 wall-clock minutes) | 60.0 |
-| staircase_1msps (10 ns step) | tt | 21.2 |
-| mdac1_loop | tt, ss_cold, ff_hot | 17.2 |
-| mdac1_settle | tt, ss_cold, ff_hot | 12.0 |
-| stress | tt, ss_cold, ff_hot | 11.8 |
-| comparator_offset | 30 samples at each corner | 1.6 |
+| staircase_10msps (1 ns step, with the model's block runs) | tt, ss_cold, ff_hot | 72.4 |
+| model | 3 samples at each corner | 20.6 |
+| staircase_1msps (20 ns step) | tt | 18.4 |
+| mdac1_loop | tt, ss_cold, ff_hot | 17.1 |
+| stress | tt, ss_cold, ff_hot | 11.7 |
+| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 6.6 |
+| comparator_offset | 30 samples at each corner | 2.4 |
 | residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.6 |
 | bias_trim | 20 samples at each corner | 0.1 |
 | bias_startup | tt, ss_cold, ff_hot | 0.1 |
-| all | | 124.7 |
+| all ngspice | | 150.1 |
 
-`make check` took 1,352 s (22.5 minutes) of wall time. On 2 cores the 125
-CPU minutes need about 63 minutes, within CI's 120. Two of the aims are
-met (125 CPU minutes against 160, and 22.5 minutes of wall time against
-30 on 8 cores), and the third is missed by two runs: the 10 MS/s staircase
-at ss_cold took 21.8 minutes on its one thread and the 1 MS/s staircase
-21.2 CPU minutes, against 20 for any one run. A second clean-clone run,
-of commit 4cd1287 (only this file and the records had changed), gave the
-same figures in 1,319 s of wall time and 124.1 CPU minutes, with 10 MS/s
-runs of 19.0, 21.0 and 18.1 wall-clock minutes and 20.6 CPU minutes for
-the 1 MS/s staircase. Against the clean-clone run before (177.8 CPU
-minutes, 2,101 s), the 10 MS/s staircases run with a 1 ns step, which
-gives the same 64 codes as 0.2 ns at every corner now that the flash
-kickback is absorbed (`runs/step_check.md` section 5), and the stress run
-at ss_cold finds its operating point. Earlier the merged fingers of the
-front cells (design note 4.13) and a KLU pivot threshold of 0.1 (design
-note 4.14) had cut the cost. Every ngspice run uses one thread. The
-staircase decks set the ngspice variable xtrtol to 7, because a deck with
-a co-simulated block otherwise runs with trtol = 1.
+`make check` took 1,797 s (30.0 minutes) of wall time. With the flow, all
+of it is about 152 CPU minutes, within the aim of 160, and on 2 cores it
+needs about 76 minutes, within CI's 120. The wall time meets the aim of
+30 minutes on 8 cores only just. The aim of 20 CPU minutes for one run is
+missed by the 10 MS/s staircases, which now also make the model's block
+runs (about 24 CPU minutes each); the cost trials of `runs/step_check.md`
+section 6 found no step that kept every code and saved time at every
+corner. Every ngspice run uses one thread. The staircase decks set the
+ngspice variable xtrtol to 7, because a deck with a co-simulated block
+otherwise runs with trtol = 1.
 
 ## 5. Open points
 
-Beyond the items of `signoff/pending`, the following are open.
+Beyond the items of `signoff/pending` (the OTA's hold-phase noise in the
+model), the following are open.
 
-- The CI cost is above one of its aims: the 10 MS/s staircase at ss_cold
-  and the 1 MS/s staircase each take a little more than 20 CPU minutes
-  (section 4).
+- The per-run cost aim of 20 CPU minutes is missed by the 10 MS/s
+  staircases (section 4).
+- The model fault runs at a release only (section 1.3).
 - The flash comparators' kickback still pulls the positive side of the
   last residue about 21 mV down at ss_cold, which leaves 28 mV between it
   and tap 6 for a residue of 0.70 VREF (design note 2.5). The staircases run
   without mismatch and the comparator offset row covers stage 1 only, so
-  the flash decision under mismatch has not been simulated. A preamplifier
-  or a sampled flash input would remove the kick from the decision.
+  the flash decision under mismatch has not been simulated in transistors.
+  The model's threshold runs do include the flash comparators' mismatch.
 - At the ff_hot_low crossing the hold-loop phase margin at 10 MS/s is
-  60.6 degrees against the 60 of its row (`runs/crossings.md`), down from
-  73.3 before the front OTA was widened, most likely because its
-  unity-gain frequency rose while the folding-node pole stayed. The row is
-  met.
-- The 1 MS/s staircase with a 0.2 ns step was run in four parts of 16
-  levels on the tree whose flash inputs carried 240 fF, where it read the
-  same 64 ideal codes as the 10 ns step. It was not repeated on the final
-  tree with 1 pF (`runs/step_check.md` section 5).
-- The speed toggle of the extracted converter (`runs/speed_toggle.md`, run
-  of 18:13 UTC on the deck and scripts of commit 3320550) gives every code
-  right from the third conversion after the change to 1 MS/s and after the
-  change back to 10 MS/s. Its stage-1 output common mode still moves by up
-  to 3.7 mV (1 MS/s) and 5.0 mV (10 MS/s) between the last two cycles of
-  four, so the record's 2 mV band finds no settled state and the run ends
-  with exit status 1 (design note 4.19). The deck now starts from the
-  state of the staircases and ramps its input from mid-scale, because its
-  operating point did not converge (design note 4.18).
+  60.6 degrees against the 60 of its row (`runs/crossings.md`).
+- The 1 MS/s staircase with a 0.2 ns step was run on the tree whose flash
+  inputs carried 240 fF, and not repeated on the final tree.
+- The speed toggle gives every code right from the third conversion after
+  each change, but its stage-1 output common mode finds no 2 mV settled
+  band within 20 conversions (`runs/speed_toggle.md`, design note 4.19).
 - The switch on-resistance sweep was made on the schematic before the front
   cell was drawn (`runs/switch_sweep.md`), and the switches have not
   changed since.
+- The crossings record was made with the settling bench's former twenty
+  warm-up periods.
