@@ -107,13 +107,18 @@ proc model_fit::solve {matrix vector} {
 # Decision from the comparator pair
 # ---------------------------------------------------------------------------
 # The pair is a thermometer: both low is -1, lo alone is 0, both high is +1.
-# The fourth state, hi without lo, is the forbidden one and fails, because
-# the residue it leaves is not one of the three.
+# In the fourth state, hi without lo, the decoder drives the DAC as for 0,
+# so the residue is that of 0.
 proc model_fit::decision {hi lo} {
+    foreach value [list $hi $lo] {
+        if {![string is double -strict $value]} {
+            error "model_fit: comparator output '$value' is not a number"
+        }
+    }
     set hi [expr {$hi > 0.5}]
     set lo [expr {$lo > 0.5}]
     if {$hi && !$lo} {
-        error "model_fit: forbidden comparator state (hi without lo)"
+        return 0
     }
     return [expr {$hi + $lo - 1}]
 }

@@ -87,9 +87,13 @@ test decision-1 {the three states of the thermometer pair, from volts} -body {
     list [model_fit::decision 0.0 0.0] [model_fit::decision 0.0 1.8] [model_fit::decision 1.8 1.8]
 } -result {-1 0 1}
 
-test decision-2 {hi without lo fails} -body {
+test decision-2 {hi without lo is taken as the decoder takes it, 0} -body {
     model_fit::decision 1.8 0.0
-} -returnCodes error -match glob -result {*forbidden*}
+} -result 0
+
+test decision-3 {a garbled comparator output fails} -body {
+    model_fit::decision 1.8 x
+} -returnCodes error -match glob -result {*not a number*}
 
 # ---------------------------------------------------------------------------
 # Codes

@@ -120,8 +120,8 @@ The planted circuit fault `tests/faults/front_cf_open.patch` leaves one
 p-side Cf unit of the front cell unconnected, in the schematic and the
 layout script alike, so that LVS still passes and only the model sees it.
 Each of its nine model runs clips and takes about 6 CPU minutes, more than
-CI's budget leaves, so its `[[fault]]` entry runs at a release only. It was
-run by hand at every corner and sample (`runs/model_fault.md`).
+CI's budget leaves, so its `[[fault]]` entry runs at a release only. The
+same check was run by hand at tt and ss_cold (`runs/model_fault.md`).
 
 ### 1.4 Correction logic
 
@@ -152,7 +152,7 @@ commit.
 | `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (extracted front cells, schematic elsewhere) | every code right from the third conversion after each change; the common mode meets no 2 mV settled state (section 5) |
 | `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic) | mirror ratio sigma 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% |
 | `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step, and the cost trials of the steps | every code ideal and the same as with the CI step: 10 MS/s (1 ns in CI) at tt on the final tree and at every corner on the tree with 240 fF flash loads, 1 MS/s at tt on that tree; the 1 MS/s deck runs at 20 ns, which gave the same codes as 10 ns at every corner (section 6 of the record) |
-| `runs/model_fault.md` | the planted front-cell fault against the model rows, at every corner and sample | see the record (section 1.3) |
+| `runs/model_fault.md` | the planted front-cell fault against the model rows, three samples at tt and at ss_cold | every run that gave a figure misses model_missing_codes (24, 25 and 25 codes at tt, 22 at ss_cold); two ss_cold runs gave none, one past its time limit; ff_hot not run |
 
 
 ## 2. Use
