@@ -118,7 +118,7 @@ process, 1.7 V, −20 °C, passives high) and ff_hot (fast process, 1.9 V,
 
 The table below gives each figure over the three corners. Unless a row
 says otherwise, every figure comes from the sign-off run of the clean-clone
-CI of commit 4043eb3 (`bash .ci/run`, 2026-12-21 19:00 UTC), which ended
+CI of commit 831b50d (`bash .ci/run`, 2026-12-21 20:20 UTC), which ended
 with SIGNOFF PASS for both configurations. The source column says whether
 a figure comes from the transistors (front residue cells extracted from
 their layout, every other block from its schematic), from the extracted
@@ -240,8 +240,8 @@ over the corners, and over the mismatch samples where the row has them.
 
 The staircase at tt, its codes and its error after gain and offset removal
 are plotted in doc/staircase.png, and the stage-1 hold-loop gain and phase
-at tt at both bias levels in doc/hold_loop.png. Every curve in doc/ is
-drawn by `make plots` from the run of this section.
+at tt at both bias levels in doc/hold_loop.png. Every curve in doc/ (the
+layout picture aside) is drawn by `make plots` from the run of this section.
 
 4.1 Noise
 ---------

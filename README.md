@@ -22,10 +22,12 @@ simulates.
 ## 1. Results
 
 The figures below come from the sign-off run of the clean-clone CI of
-commit 4043eb3 (`bash .ci/run` in a fresh clone with an empty HOME and a
-copy of the shared documents beside it, 8 cores, started 2026-12-21 19:00
+commit 831b50d (`bash .ci/run` in a fresh clone with an empty HOME and a
+copy of the shared documents beside it, 8 cores, started 2026-12-21 20:20
 UTC), read from its run folders and its report. Both configurations ended
-with SIGNOFF PASS, and .ci/run ended with 175 passed, 0 failed. Stages 1
+with SIGNOFF PASS, and .ci/run ended with 176 passed, 0 failed. The two
+clean-clone runs before it, of commits 4043eb3 and 8a55163, gave the same
+values.csv, figure for figure. Stages 1
 and 2 of every converter bench simulate the extracted netlist of the drawn
 front residue cell, with the fingers of each transistor merged (section
 1.1). The rear stages, the flash, the bias generator, the ladder and the
@@ -121,7 +123,7 @@ p-side Cf unit of the front cell unconnected, in the schematic and the
 layout script alike, so that LVS still passes and only the model sees it.
 Each of its nine model runs clips and takes about 6 CPU minutes, more than
 CI's budget leaves, so its `[[fault]]` entry runs at a release only. The
-same check was run by hand at tt and ss_cold (`runs/model_fault.md`).
+same check was run outside CI at tt and ss_cold (`runs/model_fault.md`).
 
 ### 1.4 Correction logic
 
@@ -218,24 +220,30 @@ the logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| staircase_10msps (1 ns step, with the model's block runs) | tt, ss_cold, ff_hot | 72.4 |
-| model | 3 samples at each corner | 20.6 |
-| staircase_1msps (20 ns step) | tt | 18.4 |
-| mdac1_loop | tt, ss_cold, ff_hot | 17.1 |
-| stress | tt, ss_cold, ff_hot | 11.7 |
-| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 6.6 |
-| comparator_offset | 30 samples at each corner | 2.4 |
-| residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.6 |
-| bias_trim | 20 samples at each corner | 0.1 |
+| staircase_10msps (1 ns step, with the model's block runs) | tt, ss_cold, ff_hot (19.2, 21.1 and 24.5 wall-clock minutes) | 64.0 |
+| model | 3 samples at each corner | 21.6 |
+| staircase_1msps (20 ns step) | tt (17.7 wall-clock minutes) | 17.5 |
+| mdac1_loop | tt, ss_cold, ff_hot | 12.8 |
+| stress | tt, ss_cold, ff_hot | 10.8 |
+| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 5.0 |
+| comparator_offset | 30 samples at each corner | 1.8 |
+| residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.5 |
+| bias_trim | 20 samples at each corner | 0.2 |
 | bias_startup | tt, ss_cold, ff_hot | 0.1 |
-| all ngspice | | 150.1 |
+| all ngspice | | 134.3 |
 
-`make check` took 1,797 s (30.0 minutes) of wall time. With the flow, all
-of it is about 152 CPU minutes, within the aim of 160, and on 2 cores it
-needs about 76 minutes, within CI's 120. The wall time meets the aim of
-30 minutes on 8 cores only just. The aim of 20 CPU minutes for one run is
-missed by the 10 MS/s staircases, which now also make the model's block
-runs (about 24 CPU minutes each); the cost trials of `runs/step_check.md`
+The wall-clock minutes of a staircase run are those between its first file
+and its last in the run folder, on one thread. `make check` took 1,509 s
+(25.2 minutes) of wall time. With the flow, all of it is about 136 CPU
+minutes, within the aim of 160, and on 2 cores it needs about 68 minutes,
+within CI's 120. The wall time meets the aim of 30 minutes on 8 cores.
+The two runs before, of 4043eb3 and 8a55163, took 1,797 s and 1,839 s
+with 150.1 and 143.3 ngspice CPU minutes; the second shared the machine
+with faulted model runs for its first 12 minutes, and the sampler's
+figures of the same benches vary by about 10% from run to run. The aim of
+20 CPU minutes for one run is missed by the 10 MS/s staircases, which now
+also make the model's block runs (about 21 CPU minutes each, 24.5
+wall-clock minutes at ff_hot); the cost trials of `runs/step_check.md`
 section 6 found no step that kept every code and saved time at every
 corner. Every ngspice run uses one thread. The staircase decks set the
 ngspice variable xtrtol to 7, because a deck with a co-simulated block

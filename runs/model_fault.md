@@ -1,10 +1,10 @@
-# LUMPA model fault by hand
+# LUMPA model fault outside CI
 
 The planted circuit fault `tests/faults/front_cf_open.patch` leaves one
 p-side Cf unit of the front residue cell unconnected, in the schematic and
 the layout script alike. Its `[[fault]]` entry in `signoff/lumpa.toml`
 runs at a release only, because each faulted model run takes several CPU
-minutes. This record gives one run of the same check by hand, made outside
+minutes. This record gives one run of the same check, made outside
 CI on 2026-12-21 from about 19:30 UTC.
 
 ## 1. Runs
