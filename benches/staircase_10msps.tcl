@@ -58,11 +58,7 @@ if {[catch {
     model_fit::write_parameters $path $parameters
 
     set levels_path [file join $workdir model_levels.txt]
-    set handle [open $levels_path w]
-    foreach level [staircase::levels] {
-        puts $handle [format %.9f [expr {$level / 256.0}]]
-    }
-    close $handle
+    model_blocks::write_levels $levels_path [lmap level [staircase::levels] {expr {$level / 256.0}}]
     set model_path [model_blocks::run_model $root $workdir $path [list +levels=$levels_path]]
 
     set transistors [staircase::read_codes [file join $workdir codes.txt]]

@@ -42,19 +42,11 @@ proc model_blocks::residue_deck {header netlist parents vdd} {
     variable start
 
     set all [concat [lrepeat $warm 0.0] $levels]
-    set points "0 0.9"
-    set previous 0.0
-    set index 0
-    foreach level $all {
-        if {$index > 0} {
-            set t [expr {$start + ($index - 0.25) * $period}]
-            append points [format " %.4gn %.5f %.4gn %.5f" [expr {$t * 1e9}] [expr {0.9 + $previous / 2}] \
-                [expr {$t * 1e9 + 1}] [expr {0.9 + $level / 2}]]
-        } else {
-            set points [format "0 %.5f" [expr {0.9 + $level / 2}]]
-        }
-        set previous $level
-        incr index
+    set points [format "0 %.5f" [expr {0.9 + [lindex $all 0] / 2}]]
+    for {set index 1} {$index < [llength $all]} {incr index} {
+        set t [expr {$start + ($index - 0.25) * $period}]
+        append points [format " %.4gn %.5f %.4gn %.5f" [expr {$t * 1e9}] [expr {0.9 + [lindex $all $index-1] / 2}] \
+            [expr {$t * 1e9 + 1}] [expr {0.9 + [lindex $all $index] / 2}]]
     }
     set negative_points {}
     foreach {t v} $points {
@@ -78,9 +70,7 @@ proc model_blocks::residue_deck {header netlist parents vdd} {
         set t_ref [expr {$start + $p * $period + 40e-9}]
         lappend measures \
             "meas tran ref find reference at=[format %.4g $t_ref]" \
-            "meas tran quarter find quarter_tap at=[format %.4g $t_ref]" \
-            "meas tran half find half_tap at=[format %.4g $t_ref]" \
-            "echo \"model_reference $p \$&ref \$&quarter \$&half\""
+            "echo \"model_reference $p \$&ref\""
     }
 
     return "* model block run, whole core with held levels
@@ -116,8 +106,6 @@ cf2 f2 0 10f
 .save vinp vinn vrefp vrefn q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo
 .save xcore.r1p xcore.r1n xcore.r2p xcore.r2n xcore.r3p xcore.r3n
 .save xcore.r4p xcore.r4n xcore.r5p xcore.r5n xcore.r6p xcore.r6n
-.save xcore.tap2 xcore.tap3 xcore.tap5 xcore.tap6
-.save xcore.xs1.xres.xota_vctrl xcore.xs3.xota.vctrl
 .option klu pivrel=0.1
 .tran 1n [format %.4gn [expr {$stop * 1e9}]]
 .control
@@ -130,13 +118,7 @@ let residue4 = v(xcore.r4p) - v(xcore.r4n)
 let residue5 = v(xcore.r5p) - v(xcore.r5n)
 let residue6 = v(xcore.r6p) - v(xcore.r6n)
 let reference = v(vrefp) - v(vrefn)
-let quarter_tap = v(xcore.tap5) - v(xcore.tap3)
-let half_tap = v(xcore.tap6) - v(xcore.tap2)
 [join $measures \n]
-let vctrl_front = v(xcore.xs1.xres.xota_vctrl)
-let vctrl_rear = v(xcore.xs3.xota.vctrl)
-meas tran control_front find vctrl_front at=[format %.4g [expr {$stop - 2e-9}]]
-meas tran control_rear find vctrl_rear at=[format %.4g [expr {$stop - 2e-9}]]
 .endc
 .end"
 }
@@ -144,13 +126,11 @@ meas tran control_rear find vctrl_rear at=[format %.4g [expr {$stop - 2e-9}]]
 # ---------------------------------------------------------------------------
 # Parameters from the run
 # ---------------------------------------------------------------------------
-# Returns a dict of the stage parameters, with the ladder's taps for the
+# Returns a dict of the stage parameters, with the fit residuals for the
 # report (fit_ names are not loaded by the model).
 proc model_blocks::fit {text} {
     set points {}
     set references {}
-    set quarters {}
-    set halves {}
     set count 0
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
@@ -164,13 +144,10 @@ proc model_blocks::fit {text} {
                 incr count
             }
             model_reference {
-                if {[llength $fields] != 5} {
+                if {[llength $fields] != 3} {
                     error "model_blocks: unreadable line '$line'"
                 }
-                lassign $fields - - ref quarter half
-                lappend references $ref
-                lappend quarters $quarter
-                lappend halves $half
+                lappend references [lindex $fields 2]
             }
         }
     }
@@ -178,8 +155,6 @@ proc model_blocks::fit {text} {
         error "model_blocks: the block run printed no points"
     }
     set vref [mean $references]
-    set quarter [mean $quarters]
-    set half [mean $halves]
 
     set parameters [dict create vref $vref]
     for {set k 1} {$k <= 6} {incr k} {
@@ -192,8 +167,6 @@ proc model_blocks::fit {text} {
         dict set parameters offset$k [dict get $fit offset]
         dict set parameters fit_rms$k [dict get $fit rms]
     }
-    dict set parameters fit_quarter_tap $quarter
-    dict set parameters fit_half_tap $half
     return $parameters
 }
 
@@ -211,6 +184,15 @@ proc model_blocks::mean {values} {
 # ---------------------------------------------------------------------------
 # Model run
 # ---------------------------------------------------------------------------
+# One input level (V) a line, as the model bench reads them
+proc model_blocks::write_levels {path levels} {
+    set handle [open $path w]
+    foreach level $levels {
+        puts $handle [format %.9f $level]
+    }
+    close $handle
+}
+
 # Compiles the model with the product correction logic and runs it with the
 # given plusargs in the folder. Returns the path of its codes file.
 proc model_blocks::run_model {root folder parameters_path arguments {name model_codes.txt}} {

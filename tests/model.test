@@ -34,11 +34,7 @@ proc staircase_codes {parameters} {
     set path [file join $folder model_parameters.txt]
     model_fit::write_parameters $path $parameters
     set levels [file join $folder model_levels.txt]
-    set handle [open $levels w]
-    foreach level [staircase::levels] {
-        puts $handle [format %.9f [expr {$level / 256.0}]]
-    }
-    close $handle
+    model_blocks::write_levels $levels [lmap level [staircase::levels] {expr {$level / 256.0}}]
     model_fit::read_codes [model_blocks::run_model $::root $folder $path [list +levels=$levels]] 64
 }
 
