@@ -18,12 +18,13 @@
 // as phi2 ends.
 //
 // The parameters come from block runs of the transistor circuit at one
-// corner and mismatch sample (benches/model_blocks.tcl):
+// corner and mismatch sample (scripts/model_blocks.tcl):
 //   vref, gain, weight, offset   stage residues at held inputs (the whole
 //                                converter core, front cells extracted)
 //   thr_hi, thr_lo, flash_thr    trip point of every comparator with the
 //                                ladder, by successive approximation
-//   noise                        .noise of the sampling network and the OTA
+//   noise                        .noise of the sampling network (kT/C);
+//                                the OTA's hold-phase noise is not in it
 module lumpa_model (
     input  logic       phi1,
     input  logic       phi2,
