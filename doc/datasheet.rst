@@ -118,7 +118,7 @@ process, 1.7 V, −20 °C, passives high) and ff_hot (fast process, 1.9 V,
 
 The table below gives each figure over the three corners. Unless a row
 says otherwise, every figure comes from the sign-off run of the clean-clone
-CI of commit 831b50d (`bash .ci/run`, 2026-12-21 20:20 UTC), which ended
+CI of commit eb812ac (`bash .ci/run`, 2026-12-21 20:50 UTC), which ended
 with SIGNOFF PASS for both configurations. The source column says whether
 a figure comes from the transistors (front residue cells extracted from
 their layout, every other block from its schematic), from the extracted

@@ -22,12 +22,12 @@ simulates.
 ## 1. Results
 
 The figures below come from the sign-off run of the clean-clone CI of
-commit 831b50d (`bash .ci/run` in a fresh clone with an empty HOME and a
-copy of the shared documents beside it, 8 cores, started 2026-12-21 20:20
+commit eb812ac (`bash .ci/run` in a fresh clone with an empty HOME and a
+copy of the shared documents beside it, 8 cores, started 2026-12-21 20:50
 UTC), read from its run folders and its report. Both configurations ended
-with SIGNOFF PASS, and .ci/run ended with 176 passed, 0 failed. The two
-clean-clone runs before it, of commits 4043eb3 and 8a55163, gave the same
-values.csv, figure for figure. Stages 1
+with SIGNOFF PASS, and .ci/run ended with 176 passed, 0 failed. The three
+clean-clone runs before it, of commits 4043eb3, 8a55163 and 831b50d, gave
+the same values.csv, figure for figure. Stages 1
 and 2 of every converter bench simulate the extracted netlist of the drawn
 front residue cell, with the fingers of each transistor merged (section
 1.1). The rear stages, the flash, the bias generator, the ladder and the
@@ -220,42 +220,46 @@ the logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| staircase_10msps (1 ns step, with the model's block runs) | tt, ss_cold, ff_hot (19.2, 21.1 and 24.5 wall-clock minutes) | 64.0 |
-| model | 3 samples at each corner | 21.6 |
-| staircase_1msps (20 ns step) | tt (17.7 wall-clock minutes) | 17.5 |
-| mdac1_loop | tt, ss_cold, ff_hot | 12.8 |
-| stress | tt, ss_cold, ff_hot | 10.8 |
-| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 5.0 |
-| comparator_offset | 30 samples at each corner | 1.8 |
-| residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.5 |
-| bias_trim | 20 samples at each corner | 0.2 |
-| bias_startup | tt, ss_cold, ff_hot | 0.1 |
-| all ngspice | | 134.3 |
+| staircase_10msps (1 ns step, with the model's block runs) | tt, ss_cold, ff_hot (11.0, 13.2 and 15.5 wall-clock minutes) | 39.4 |
+| model | 3 samples at each corner | 12.3 |
+| staircase_1msps (20 ns step) | tt (10.5 wall-clock minutes) | 10.5 |
+| mdac1_loop | tt, ss_cold, ff_hot | 9.4 |
+| stress | tt, ss_cold, ff_hot | 6.6 |
+| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 3.4 |
+| comparator_offset | 30 samples at each corner | 0.9 |
+| residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.4 |
+| bias_trim | 20 samples at each corner | 0.1 |
+| bias_startup | tt, ss_cold, ff_hot | 0.0 |
+| all ngspice | | 82.9 |
 
 The wall-clock minutes of a staircase run are those between its first file
-and its last in the run folder, on one thread. `make check` took 1,509 s
-(25.2 minutes) of wall time. With the flow, all of it is about 136 CPU
-minutes, within the aim of 160, and on 2 cores it needs about 68 minutes,
-within CI's 120. The wall time meets the aim of 30 minutes on 8 cores.
-The two runs before, of 4043eb3 and 8a55163, took 1,797 s and 1,839 s
-with 150.1 and 143.3 ngspice CPU minutes; the second shared the machine
-with faulted model runs for its first 12 minutes, and the sampler's
-figures of the same benches vary by about 10% from run to run. The aim of
-20 CPU minutes for one run is missed by the 10 MS/s staircases, which now
-also make the model's block runs (about 21 CPU minutes each, 24.5
-wall-clock minutes at ff_hot); the cost trials of `runs/step_check.md`
-section 6 found no step that kept every code and saved time at every
-corner. Every ngspice run uses one thread. The staircase decks set the
-ngspice variable xtrtol to 7, because a deck with a co-simulated block
-otherwise runs with trtol = 1.
+and its last in the run folder, on one thread. `make check` took 969 s
+(16.2 minutes) of wall time, and with the flow all of it is about 85 CPU
+minutes. The same benches took 150.1, 143.3 and 134.3 ngspice CPU minutes
+and 1,797, 1,839 and 1,509 s in the three clean-clone runs before (commits
+4043eb3, 8a55163 and 831b50d, the same simulations figure for figure), so
+the host's speed moved the cost by up to 45%. Even the slowest of the four,
+about 152 CPU minutes with the flow, stays within the aim of 160 and needs
+about 76 minutes on 2 cores, within CI's 120; the wall time stayed within
+the aim of 30 minutes on 8 cores in three of the four runs (1,839 s in the
+second, which shared the machine with faulted model runs for its first 12
+minutes). The aim of 20 CPU minutes for one run is met in this run (the
+longest staircase run took 15.5 minutes on its thread) and was missed in
+the three before by the 10 MS/s staircases, which also make the model's
+block runs (about 21 to 24 CPU minutes each there); the cost trials of
+`runs/step_check.md` section 6 found no step that kept every code and
+saved time at every corner. Every ngspice run uses one thread. The
+staircase decks set the ngspice variable xtrtol to 7, because a deck with
+a co-simulated block otherwise runs with trtol = 1.
 
 ## 5. Open points
 
 Beyond the items of `signoff/pending` (the OTA's hold-phase noise in the
 model), the following are open.
 
-- The per-run cost aim of 20 CPU minutes is missed by the 10 MS/s
-  staircases (section 4).
+- The per-run cost aim of 20 CPU minutes was met in the final clean-clone
+  run but missed by the 10 MS/s staircases in the three before, on a
+  slower host (section 4).
 - The model fault runs at a release only (section 1.3).
 - The flash comparators' kickback still pulls the positive side of the
   last residue about 21 mV down at ss_cold, which leaves 28 mV between it
