@@ -57,11 +57,15 @@ cgateb6 ibb6    vddb 2p
 * Core held off for the operating point: pmos gates at the supply, nmos
 * gates, master mirror and cascode reference at ground. Released at t = 0,
 * only the start-up circuit can leave this state.
-.ic v(xb.vp)={vdd} v(xb.vn)=0 v(xb.gv)=0 v(xb.nm)=0 v(xb.gs)=0
+.ic v(xb.vp)={vdd} v(xb.vn)=0 v(xb.gv)=0 v(xb.nm)=0
 
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
+* Trapezoidal integration rang on the small bias nodes from step to step and
+* read 2.55 us at ss_cold where the current had settled by 1.99 us.
+.option method=gear
+
 .save i(vsena) i(vsenb)
 
 * Each error is |I/I(20 us) - 1|, and the start-up time is its last crossing

@@ -33,7 +33,10 @@ rclk clk_src clk 50
 * settle from the operating point. Each +VREF/4 decision then moves the
 * level by 40 mV, 20 mV and so on, down after a high decision and up after
 * a low one, so eight decisions span +-80 mV and end 0.625 mV apart. The input then moves to
-* -125 mV for eight -VREF/4 decisions in the same way.
+* -125 mV for eight -VREF/4 decisions in the same way. The whole search runs
+* three times, with the input common mode at VCM and at VCM +-15 mV, the
+* residue common-mode tolerance, while the taps stay where the ladder puts
+* them.
 .param warm     = 4
 .param decide   = 8
 .param first    = {58n + warm * 100n}
@@ -56,8 +59,10 @@ clo   lvl_lo 0 1p
 rhi   lvl_hi 0 1T
 rlo   lvl_lo 0 1T
 
-binp inp_src 0 v = 0.9 + 0.5 * (v(sel) * (0.125 + v(lvl_hi)) + (1 - v(sel)) * (v(lvl_lo) - 0.125))
-binn inn_src 0 v = 0.9 - 0.5 * (v(sel) * (0.125 + v(lvl_hi)) + (1 - v(sel)) * (v(lvl_lo) - 0.125))
+* input common mode, stepped by the control section
+vcm  cm 0 0.9
+binp inp_src 0 v = v(cm) + 0.5 * (v(sel) * (0.125 + v(lvl_hi)) + (1 - v(sel)) * (v(lvl_lo) - 0.125))
+binn inn_src 0 v = v(cm) - 0.5 * (v(sel) * (0.125 + v(lvl_hi)) + (1 - v(sel)) * (v(lvl_lo) - 0.125))
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
@@ -98,84 +103,96 @@ xsn4 vinn vcmi sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756
 * so the ladder, its source resistance and the comparator add up.
 .control
 let tstep = 1n
-tran $&tstep $&t_stop
-linearize q1hi q1lo inp_src inn_src
+let worst = 0
+let resolved = 1
 
-let hi_low = -1
-let hi_high = 1
-let lo_low = -1
-let lo_high = 1
-let j = 0
-while j < 2 * decide
-  let t_decide = 58n + (warm + j) * 100n
-  let i_level = floor(t_decide / tstep + 0.5)
-  let i_read = floor((t_decide + 12n) / tstep + 0.5)
-  let level = v(inp_src)[i_level] - v(inn_src)[i_level]
-  if j < decide
-    let high = 0
-    if v(q1hi)[i_read] > 0.8
-      let high = 1
-    end
-    if high
-      if level < hi_high
-        let hi_high = level
+foreach common 0.9 0.915 0.885
+  alter vcm dc = $common
+  tran $&tstep $&t_stop
+  linearize q1hi q1lo inp_src inn_src
+
+  let hi_low = -1
+  let hi_high = 1
+  let lo_low = -1
+  let lo_high = 1
+  let j = 0
+  while j < 2 * decide
+    let t_decide = 58n + (warm + j) * 100n
+    let i_level = floor(t_decide / tstep + 0.5)
+    let i_read = floor((t_decide + 12n) / tstep + 0.5)
+    let level = v(inp_src)[i_level] - v(inn_src)[i_level]
+    if j < decide
+      let high = 0
+      if v(q1hi)[i_read] > 0.8
+        let high = 1
+      end
+      if high
+        if level < hi_high
+          let hi_high = level
+        end
+      else
+        if level > hi_low
+          let hi_low = level
+        end
       end
     else
-      if level > hi_low
-        let hi_low = level
+      let high = 0
+      if v(q1lo)[i_read] > 0.8
+        let high = 1
       end
+      if high
+        if level < lo_high
+          let lo_high = level
+        end
+      else
+        if level > lo_low
+          let lo_low = level
+        end
+      end
+    end
+    echo "common mode $common V, decision $&j at $&level V: $&high"
+    let j = j + 1
+  end
+
+  let found = 1
+  if hi_low < 0
+    let found = 0
+  end
+  if hi_high > 0.5
+    let found = 0
+  end
+  if lo_low < -0.5
+    let found = 0
+  end
+  if lo_high > 0
+    let found = 0
+  end
+  if abs(hi_high - hi_low) > 1m
+    let found = 0
+  end
+  if abs(lo_high - lo_low) > 1m
+    let found = 0
+  end
+
+  if found
+    let hi_error = 1000 * ((hi_low + hi_high) / 2 - 0.125)
+    let lo_error = 1000 * ((lo_low + lo_high) / 2 + 0.125)
+    echo "common mode $common V: threshold errors $&hi_error mV (hi), $&lo_error mV (lo)"
+    if abs(hi_error) > worst
+      let worst = abs(hi_error)
+    end
+    if abs(lo_error) > worst
+      let worst = abs(lo_error)
     end
   else
-    let high = 0
-    if v(q1lo)[i_read] > 0.8
-      let high = 1
-    end
-    if high
-      if level < lo_high
-        let lo_high = level
-      end
-    else
-      if level > lo_low
-        let lo_low = level
-      end
-    end
+    let resolved = 0
+    echo "comparator_offset: no trip point resolved to 1 mV within 80 mV of a threshold at common mode $common V"
   end
-  echo "decision $&j at $&level V: $&high"
-  let j = j + 1
 end
 
-let found = 1
-if hi_low < 0
-  let found = 0
-end
-if hi_high > 0.5
-  let found = 0
-end
-if lo_low < -0.5
-  let found = 0
-end
-if lo_high > 0
-  let found = 0
-end
-if abs(hi_high - hi_low) > 1m
-  let found = 0
-end
-if abs(lo_high - lo_low) > 1m
-  let found = 0
-end
-
-if found
-  let hi_error = 1000 * ((hi_low + hi_high) / 2 - 0.125)
-  let lo_error = 1000 * ((lo_low + lo_high) / 2 + 0.125)
-  echo "threshold_hi_error_mv = $&hi_error"
-  echo "threshold_lo_error_mv = $&lo_error"
-  let offset_mv = abs(hi_error)
-  if abs(lo_error) > offset_mv
-    let offset_mv = abs(lo_error)
-  end
-  echo "offset_mv = $&offset_mv"
-else
-  echo "comparator_offset: no trip point resolved to 1 mV within 80 mV of a threshold"
+* The figure is printed only when all six trip points were resolved.
+if resolved
+  echo "offset_mv = $&worst"
 end
 .endc
 .end

@@ -1,11 +1,20 @@
 * staircase_10msps  64-level staircase through the converter at 10 MS/s
 * ---------------------------------------------------------------------------
-* staircase_10msps.sp  whole converter staircase, 10 MS/s
+* staircase_10msps.sp  whole converter staircase, 10 MS/s, from power-up
 * ---------------------------------------------------------------------------
-.param period_warm = 100n
-.param period      = 100n
-.param speed_level = {vdd}
-.param ctl_start   = 0.75
+* The supply, pins and references rise from 0 V in 1 us with no initial
+* condition, as on a chip, and the clocks start 10 ns after the ramp. The
+* 36 warm-up conversions take the staircase's upper levels, so the codes
+* during the power-up are known (powerup_us).
+.param ramp         = 1u
+.param period_warm  = 100n
+.param warm_count   = 36
+.param warm_levels  = 1
+.param speed_warm   = {vdd}
+.param period       = 100n
+.param speed_level  = {vdd}
+.param settle_count = 0
+.param back_count   = 0
 .include converter.inc
 
 * KLU with a 1 ns maximum step and a pivot threshold of 0.1 (design note

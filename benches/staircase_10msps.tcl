@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [file normalize [info script]]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts model_blocks.tcl]
 source [file join $root scripts staircase.tcl]
+source [file join $root scripts stress.tcl]
 set bench::name staircase_10msps
 
 set run     [bench::environment]
@@ -31,20 +32,60 @@ set parents [bench::parents $root $workdir]
 set cells ".include \"$header\"\n.include \"$netlist\"\n.include \"$parents\""
 set converter [string map [list {.include ../cells/lumpa_core.spice} $cells] \
     [read_file [file join $root benches converter.inc]]]
-set deck [string map [list \
-    {.include converter.inc} $converter \
-    {.include staircase.control} [read_file [file join $root benches staircase.control]]] \
-    [read_file [file join $root benches staircase_10msps.sp]]]
-set deck [string map [list {$ROOT} $root] $deck]
+set source [read_file [file join $root benches staircase_10msps.sp]]
+set deck [string map [list {$ROOT} $root] [string map [list {.include converter.inc} $converter] $source]]
 if {[string match {*.include converter.inc*} $deck] || [string match {*lumpa_core.spice*} $deck]} {
     bench::fail "the staircase deck kept an include that this bench replaces"
 }
-bench::ngspice $workdir staircase $deck
+foreach name {ramp warm_count period} {
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $source -> value]} {
+        bench::fail "the staircase deck sets no $name"
+    }
+    set deck_param($name) [string map {u e-6 n e-9} $value]
+}
+
+# Every device of the six residue cells is judged from t = 0, through the
+# power-up. The expanded listing names them as in the stress bench.
+set scopes {xcore.xs1.xres. xcore.xs2.xres.}
+foreach stage {3 4 5 6} {
+    lappend scopes xcore.xs$stage.xmdac. xcore.xs$stage.xota.
+}
+set listing [bench::ngspice $workdir staircase_list [string map [list \
+    {.include staircase.control} ".control\nlisting expand\nquit 0\n.endc"] $deck]]
+if {[catch {stress::devices $listing $scopes} devices]} {
+    bench::fail $devices
+}
+set control [read_file [file join $root benches staircase.control]]
+set control [string map [list ".endc" "[stress::measures $devices 0]\n.endc"] $control]
+set deck [string map [list {.include staircase.control} \
+    ".save [join [stress::nodes $devices] { }]\n$control"] $deck]
+set text [bench::ngspice $workdir staircase $deck]
 
 if {[catch {exec [info nameofexecutable] [file join $root scripts staircase_post.tcl] 2>@1} post]} {
     bench::fail "the staircase post failed: $post"
 }
 puts $post
+
+# ---------------------------------------------------------------------------
+# Power-up
+# ---------------------------------------------------------------------------
+# The time of a conversion is the end of its sampling phase, when the
+# stage-1 comparators latch.
+if {[catch {
+    lassign [stress::worst $text [llength $devices]] volts device pair
+    set warm [staircase::read_rows [file join $workdir warm_codes.txt] $deck_param(warm_count)]
+    set codes [staircase::read_codes [file join $workdir codes.txt]]
+    set index [staircase::powerup_index $warm $codes]
+} message]} {
+    bench::fail $message
+}
+set start [expr {$deck_param(ramp) + 10e-9}]
+set period $deck_param(period)
+set powerup [expr {1e6 * ($start + $index * $period + $period / 2 - 4e-9)}]
+puts "power-up: every code right from warm-up conversion $index of $deck_param(warm_count)"
+puts "power-up: worst device $device, [format %.3f $volts] V across $pair"
+puts [format "powerup_us = %.3f" $powerup]
+puts [format "powerup_stress_v = %.4f" $volts]
 
 # ---------------------------------------------------------------------------
 # Model on the same levels

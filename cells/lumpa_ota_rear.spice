@@ -21,6 +21,10 @@ Xbcn     vbnc   vbnc   vss    vss    sky130_fd_pr__nfet_01v8 w=0.5   l=2    ad=0
 * PMOS cascode gate, a weak diode leaves about 0.3 V on the top sources
 Xbpn     vbpc   vbn    vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbpp     vbpc   vbpc   vdd    vdd    sky130_fd_pr__pfet_01v8 w=2     l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* At power-up the outputs fall from the rail through the cascodes' gate
+* overlap and pulled vbpc 0.22 V below ground, 2.02 V across Xbpp. About
+* 0.5 pF to vdd holds it within 1.73 V at tt.
+Xcbp     vbpc   vdd    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ---------------------------------------------------------------------------
 * Input pair

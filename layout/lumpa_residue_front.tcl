@@ -154,12 +154,18 @@ set strap       1.6
 # bottom plates lie between vss shields, since a clock edge coupled into a
 # bottom plate while the top plates open is sampled as an offset. The
 # bootstrap nodes get short risers, since their load lowers the flip
-# switches' gate drive. The rest follow in row order. A shield is a vss
-# track over the whole row, strapped to the vss track beyond both ends.
+# switches' gate drive. The CMFB control node and its capacitors'
+# control-side plates are shielded too: a clock that couples into a plate
+# pumps charge into the control node every period (11 fF from he put the
+# front residues 60 mV high), and one that couples into the control node
+# moves the output common mode in hold by the charge over 2 Cc. The rest
+# follow in row order. A shield is a vss track over the whole row,
+# strapped to the vss track beyond both ends.
 set first_tracks {
     vss topp shield topn shield
     xmdac_gbp xmdac_gbn xmdac_cbtp xmdac_cbtn xmdac_cbbp xmdac_cbbn xmdac_ngp xmdac_ngn
     shield xmdac_bsap xmdac_bsbp xmdac_bfp shield xmdac_bsan xmdac_bsbn xmdac_bfn shield
+    xota_crpc xota_crnc xota_vctrl shield
 }
 set last_tracks  {shield outp fbp shield fbn outn shield}
 

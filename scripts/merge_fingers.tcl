@@ -7,7 +7,8 @@
 # parallel (same model, width, length, gate and body, and the same two
 # diffusion nets in either order) are the same device, so they become one
 # line with m = number of fingers, the finger's own width and length (the
-# model bin stays that of the drawn finger), and each finger's diffusion
+# model bin stays that of the drawn finger), mult equal to m, and each
+# finger's diffusion
 # area and perimeter the mean over the fingers, oriented to the line's drain
 # and source, so the junction capacitance of every net is kept in full.
 # Every other line (wiring capacitors, MIM units, subcircuit lines, comments)
@@ -51,7 +52,7 @@ proc merge_fingers::parse_mosfet {line} {
             error "merge_fingers: unreadable parameter '$word' in: $line"
         }
         set key [string tolower $key]
-        if {$key in {w l ad as pd ps m} && ![string is double -strict $value]} {
+        if {$key in {w l ad as pd ps m mult} && ![string is double -strict $value]} {
             error "merge_fingers: parameter $key is not a number in: $line"
         }
         dict set params $key $value
@@ -80,6 +81,12 @@ proc merge_fingers::merge {text} {
         if {[dict exists $params m]} {
             set m [dict get $params m]
             dict unset params m
+        }
+        if {[dict exists $params mult]} {
+            if {[dict get $params mult] != $m} {
+                error "merge_fingers: mult differs from m in: $line"
+            }
+            dict unset params mult
         }
         # the line's drain is the smaller of the two diffusion nets
         set d [dict get $dev d]
@@ -134,8 +141,11 @@ proc merge_fingers::merge {text} {
                 append line " $k=[format %.6g [expr {[dict get $group $k] / $n}]]"
             }
         }
+        # The kit scales every mismatch term by 1/sqrt(l w mult), and
+        # ngspice's m copies one draw, so mult = m gives the merged device
+        # the mismatch of all its fingers together.
         if {$n != 1} {
-            append line " m=[format %.6g $n]"
+            append line " m=[format %.6g $n] mult=[format %.6g $n]"
         }
         lappend out $line
     }

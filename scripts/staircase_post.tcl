@@ -30,3 +30,17 @@ puts "codes: $codes"
 puts [format "error_lsb = %.4f" $error_lsb]
 puts [format "power_mw = %.4f" [lindex $fields 1]]
 puts [format "cm_error_mv = %.3f" [lindex $fields 3]]
+
+# conversions after the change back to 10 MS/s, where the deck makes one
+if {[lindex $argv 0] eq "recovery"} {
+    set count [llength [staircase::back_levels]]
+    if {[catch {
+        set rows [staircase::read_rows [file join $folder back_codes.txt] $count]
+        set recovery [staircase::recovery $rows]
+    } message]} {
+        puts stderr "staircase_post: $message"
+        exit 1
+    }
+    puts "codes after the change back: [lmap row $rows {lindex $row 0}]"
+    puts "speed_recovery = $recovery"
+}

@@ -89,6 +89,94 @@ proc stress::measures {devices start} {
 }
 
 # ---------------------------------------------------------------------------
+# Nets for the rail excursion
+# ---------------------------------------------------------------------------
+# Every drain, gate, source and body net of the transistors under the
+# scopes, once each, without ground, the supply and the bootstrapped nets
+# (switch gates and capacitor tops, gb and cbt on either side), which
+# rise above the supply by design.
+proc stress::nets {listing scopes} {
+    set nets [dict create]
+    foreach line [split $listing "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[regexp {^\d+$} [lindex $words 0]] && [lindex $words 1] eq ":"} {
+            set words [lrange $words 2 end]
+        }
+        if {[llength $words] < 6 || ![string match m.* [lindex $words 0]]} {
+            continue
+        }
+        set path [string range [lindex $words 0] 2 end]
+        set kept 0
+        foreach scope $scopes {
+            if {[string match $scope* $path]} {
+                set kept 1
+                break
+            }
+        }
+        if {!$kept} {
+            continue
+        }
+        foreach net [lrange $words 1 4] {
+            if {$net in {0 gnd vdd} || [regexp {(^|[._])(gb|cbt)[pn]$} $net]} {
+                continue
+            }
+            dict set nets $net 1
+        }
+    }
+    if {[dict size $nets] == 0} {
+        error "no net found under [join $scopes {, }]"
+    }
+    return [dict keys $nets]
+}
+
+# One line for each net: how far it rose above the supply node and fell
+# below ground from the start of the window. The mask zeroes the earlier
+# points, so a net that stays within the rails reports 0.
+proc stress::rail_measures {nets start} {
+    set lines [list "let window = time ge $start"]
+    foreach net $nets {
+        lappend lines "let above = vecmax(window * (v($net) - v(vdd)))"
+        lappend lines "let below = vecmax(window * (0 - v($net)))"
+        lappend lines "echo \"net $net \$&above \$&below\""
+    }
+    return [join $lines "\n"]
+}
+
+# Returns {volts net side} for the largest excursion beyond either rail.
+# Every net must have reported, with two numbers, or the run is void.
+proc stress::worst_rail {log expected} {
+    set worst -1
+    set name ""
+    set side ""
+    set count 0
+    foreach line [split $log "\n"] {
+        if {![string match "net *" $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} {
+            error "unreadable net line: $line"
+        }
+        lassign $words - net above below
+        foreach value [list $above $below] label {above below} {
+            if {![string is double -strict $value]} {
+                error "unreadable value in: $line"
+            }
+            if {$value > $worst} {
+                set worst $value
+                set name $net
+                set side $label
+            }
+        }
+        incr count
+    }
+    if {$count != $expected} {
+        error "$count of $expected nets reported"
+    }
+    return [list $worst $name $side]
+}
+
+# ---------------------------------------------------------------------------
 # Worst device
 # ---------------------------------------------------------------------------
 # Returns {volts device pair}. Every device must have reported, with three

@@ -28,12 +28,12 @@ proc device_lines {text} {
 # a continuation line); none of them merges.
 test merge-1 {fingers in either orientation merge, others stay} -body {
     device_lines [merge_fingers::merge [read_case fingers.spice]]
-} -result {{X0 a g b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.3 as=0.75 pd=2 ps=5 m=2} {X2 a g b vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.3 as=0.3 pd=2 ps=2} {X3 a b b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.3 as=0.3 pd=2 ps=2} {X4 a g b vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.4 as=0.4 pd=2.33333 ps=2.33333 m=3}}
+} -result {{X0 a g b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.3 as=0.75 pd=2 ps=5 m=2 mult=2} {X2 a g b vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.3 as=0.3 pd=2 ps=2} {X3 a b b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.3 as=0.3 pd=2 ps=2} {X4 a g b vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.4 as=0.4 pd=2.33333 ps=2.33333 m=3 mult=3}}
 
 test merge-2 {an existing m counts as that many fingers} -body {
     # X4 (m=2, 0.5 each side) and X5 (0.2) give 1.2 in all over 3 fingers
     lindex [device_lines [merge_fingers::merge [read_case fingers.spice]]] end
-} -match glob -result {* ad=0.4 as=0.4 * m=3}
+} -match glob -result {* ad=0.4 as=0.4 * m=3 mult=3}
 
 test merge-3 {capacitors and MIM units pass unchanged, in order} -body {
     set lines [split [merge_fingers::merge [read_case fingers.spice]] "\n"]
@@ -51,8 +51,21 @@ test merge-4 {total diffusion area of each net is kept} -body {
     format %.4f $total
 } -result [format %.4f [expr {0.9 + 1.2 + 0.6 + 0.6 + 2.0 + 0.4}]]
 
+test mult-1 {a single finger gets neither m nor mult} -body {
+    merge_fingers::merge "X0 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+} -result {X0 a g b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1}
+
+test mult-2 {a mult equal to m merges as m fingers} -body {
+    merge_fingers::merge "X0 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2\nX1 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+} -result {X0 a g b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 m=3 mult=3}
+
 # ---------------------------------------------------------------------------
 # Inputs that must fail
+# ---------------------------------------------------------------------------
+test bad-6 {a mult that differs from m fails} -body {
+    merge_fingers::merge "X0 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=1"
+} -returnCodes error -match glob -result {merge_fingers: mult differs from m in:*}
+
 # ---------------------------------------------------------------------------
 test bad-1 {a device without a width fails} -body {
     merge_fingers::merge "X0 a g b vss sky130_fd_pr__nfet_01v8 l=0.15"

@@ -186,4 +186,121 @@ test read-8 {read while valid was low} -setup {
     removeFile codes_invalid.txt
 } -returnCodes error -match glob -result {*row 1 was read while valid was low}
 
+# ---------------------------------------------------------------------------
+# Power-up
+# ---------------------------------------------------------------------------
+# warm-up rows of {code valid} for the last COUNT levels, all right
+proc warm_rows {count} {
+    set rows {}
+    for {set k [expr {64 - $count}]} {$k < 64} {incr k} {
+        lappend rows [list [staircase::ideal_code $k] 1]
+    }
+    return $rows
+}
+
+test powerup-1 {right from the first warm-up conversion} -body {
+    staircase::powerup_index [warm_rows 4] [ideal_codes]
+} -result 0
+
+test powerup-2 {a wrong code late in the warm-up sets the index} -body {
+    set rows [lreplace [warm_rows 6] 1 1 {0 1}]
+    set rows [lreplace $rows 3 3 {0 1}]
+    staircase::powerup_index $rows [ideal_codes]
+} -result 4
+
+test powerup-3 {a wrong code early in the warm-up is passed over} -body {
+    set rows [lreplace [warm_rows 6] 0 0 {255 1}]
+    staircase::powerup_index $rows [ideal_codes]
+} -result 1
+
+test powerup-4 {valid low counts as wrong} -body {
+    set rows [warm_rows 5]
+    lset rows 2 1 0
+    staircase::powerup_index $rows [ideal_codes]
+} -result 3
+
+test powerup-5 {one LSB off is right, two are wrong} -body {
+    set rows [warm_rows 5]
+    lset rows 1 0 [expr {[lindex $rows 1 0] + 1}]
+    lset rows 3 0 [expr {[lindex $rows 3 0] - 2}]
+    staircase::powerup_index $rows [ideal_codes]
+} -result 4
+
+test powerup-6 {a wrong staircase code sets the index past the warm-up} -body {
+    staircase::powerup_index [warm_rows 3] [lreplace [ideal_codes] 10 10 0]
+} -result 14
+
+test powerup-7 {the warm-up's first level is 64 - W} -body {
+    # levels 60 to 63 read one level late: only the last two codes fit
+    set rows [warm_rows 4]
+    staircase::powerup_index [linsert $rows end [lindex $rows end]] [ideal_codes]
+} -result 4
+
+test powerup-8 {a wrong last code gives no index} -body {
+    staircase::powerup_index [warm_rows 2] [lreplace [ideal_codes] 63 63 200]
+} -returnCodes error -match glob -result {*no conversion starts a right run}
+
+test powerup-9 {a staircase cut short fails} -body {
+    staircase::powerup_index [warm_rows 2] [lrange [ideal_codes] 1 end]
+} -returnCodes error -result {staircase: 63 staircase codes, not 64}
+
+test rows-1 {warm-up rows read back with valid low} -setup {
+    set path [makeFile [codes_text {0 5 255} 0] warm.txt]
+} -body {
+    staircase::read_rows $path 3
+} -cleanup {
+    removeFile warm.txt
+} -result {{0 0} {5 0} {255 0}}
+
+test rows-2 {a warm-up file with a row too few fails} -setup {
+    set path [makeFile [codes_text {0 5}] warm_short.txt]
+} -body {
+    staircase::read_rows $path 3
+} -cleanup {
+    removeFile warm_short.txt
+} -returnCodes error -match glob -result {*holds 2 codes, not 3}
+
+test rows-3 {a missing warm-up file fails} -body {
+    staircase::read_rows [file join $cases no_such_warm.txt] 3
+} -returnCodes error -match glob -result {staircase: no codes file *}
+
+# ---------------------------------------------------------------------------
+# Speed recovery
+# ---------------------------------------------------------------------------
+proc back_rows {} {
+    lmap level [staircase::back_levels] {list [expr {int($level + 127.5)}] 1}
+}
+
+test back-1 {levels after the change back are both ends and the thresholds} -body {
+    lsort -real [staircase::back_levels]
+} -result {-127.5 -127.5 -34.5 -29.5 29.5 34.5 127.5 127.5}
+
+test recovery-1 {right from the first conversion} -body {
+    staircase::recovery [back_rows]
+} -result 0
+
+test recovery-2 {wrong codes early and late, the later one counts} -body {
+    set rows [back_rows]
+    lset rows 0 0 128
+    lset rows 4 0 [expr {[lindex $rows 4 0] + 2}]
+    staircase::recovery $rows
+} -result 5
+
+test recovery-3 {a near-threshold code one LSB off is right} -body {
+    set rows [back_rows]
+    lset rows 1 0 [expr {[lindex $rows 1 0] - 1}]
+    staircase::recovery $rows
+} -result 0
+
+test recovery-4 {valid low at the first conversions} -body {
+    set rows [back_rows]
+    lset rows 0 1 0
+    lset rows 1 1 0
+    staircase::recovery $rows
+} -result 2
+
+test recovery-5 {a short record fails} -body {
+    staircase::recovery [lrange [back_rows] 1 end]
+} -returnCodes error -result {staircase: 7 codes against 8 levels}
+
 cleanupTests

@@ -76,4 +76,46 @@ test worst-7 {a log without devices fails} -body {
     stress::worst "" 3
 } -returnCodes error -result {0 of 3 devices reported}
 
+# ---------------------------------------------------------------------------
+# Rail excursion
+# ---------------------------------------------------------------------------
+test nets-1 {terminal nets once each, without ground and bootstrapped nets} -body {
+    stress::nets [read_case stress_listing.txt] {x1.xres.}
+} -result {r1p x1.xres.xmdac.bfp x1.xres.xota.foldn x1.xres.topn x1.xres.xota.tail}
+
+test nets-2 {the supply and the extracted bootstrap names are left out} -body {
+    stress::nets "m.x1.xa d1 x1.xmdac_gbn vdd vdd pmos\nm.x1.xb x1.xmdac_cbtp g2 s2 vdd pmos\nm.x2.xc d3 g3 s3 0 nmos" {x1.}
+} -result {d1 g2 s2}
+
+test nets-3 {scopes without transistors fail} -body {
+    stress::nets [read_case stress_listing.txt] {x9.}
+} -returnCodes error -result {no net found under x9.}
+
+test rail-measures-1 {each net is held to the supply node and ground} -body {
+    stress::rail_measures {n1} 0
+} -result {let window = time ge 0
+let above = vecmax(window * (v(n1) - v(vdd)))
+let below = vecmax(window * (0 - v(n1)))
+echo "net n1 $&above $&below"}
+
+test rail-1 {the worst excursion below ground, found late} -body {
+    stress::worst_rail "net a 0.1 0.0\nnet b 0.05 0.74\n" 2
+} -result {0.74 b below}
+
+test rail-2 {the worst excursion above the supply, found early} -body {
+    stress::worst_rail "net b 0.87 0.2\nnet a 0.0 0.3\n" 2
+} -result {0.87 b above}
+
+test rail-3 {a net that did not report fails} -body {
+    stress::worst_rail "net a 0.1 0.0\n" 2
+} -returnCodes error -result {1 of 2 nets reported}
+
+test rail-4 {a garbled value fails} -body {
+    stress::worst_rail "net a 0.1 O.2\n" 1
+} -returnCodes error -match glob -result {unreadable value in: net a*}
+
+test rail-5 {a line cut short fails} -body {
+    stress::worst_rail "net a 0.1\n" 1
+} -returnCodes error -match glob -result {unreadable net line*}
+
 cleanupTests
