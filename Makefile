@@ -29,9 +29,17 @@ $(COSIM): benches/lumpa_cosim.sv rtl/lumpa_correct.sv | deps
 # ---------------------------------------------------------------------------
 # Main run: typical 10 MS/s staircase
 # ---------------------------------------------------------------------------
+# The run takes about 15 minutes; its step and the simulated time are
+# printed every 30 s.
+SIM_OUT := $(BUILD)/signoff/sim
+
 sim: rtl extracted
-	signoff sim signoff/lumpa.toml staircase_10msps --corner tt --out $(BUILD)/signoff/sim
-	@grep -v '^model parameter' $(BUILD)/signoff/sim/spec/staircase_10msps/tt/command.log
+	@rm -rf $(SIM_OUT); \
+	signoff sim signoff/lumpa.toml staircase_10msps --corner tt --out $(SIM_OUT) & \
+	run=$$!; \
+	sh scripts/sim_progress.sh $(SIM_OUT)/spec/staircase_10msps/tt $$run; \
+	wait $$run
+	@grep -v '^model parameter' $(SIM_OUT)/spec/staircase_10msps/tt/command.log
 
 # ---------------------------------------------------------------------------
 # Checks

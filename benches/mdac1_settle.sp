@@ -81,9 +81,11 @@ cload3p r2p 0 250f
 cload3n r2n 0 250f
 
 * Start the CMFB control nodes near their settled value and the residues
-* at the common mode, as the converter decks do. Without this the operating
-* point of the extracted cells at ss_cold failed gmin and source stepping
-* (design note 4.15).
+* at the common mode, as the 1 MS/s staircase and the stress bench do.
+* This .ic keeps the run short and its operating point solvable: without
+* it the operating point of the extracted cells at ss_cold failed gmin and
+* source stepping (design note 4.15). The power-up from a supply ramp is
+* judged by the 10 MS/s staircase, not here.
 .ic v(x1.xres.xota_vctrl)=0.75 v(x2.xres.xota_vctrl)=0.75
 .ic v(r1p)=0.9 v(r1n)=0.9 v(r2p)=0.9 v(r2n)=0.9
 

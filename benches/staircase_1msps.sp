@@ -3,10 +3,11 @@
 * staircase_1msps.sp  whole converter staircase, 1 MS/s
 * ---------------------------------------------------------------------------
 * The converter warms up at 10 MS/s with the speed pin high, as it runs
-* before a change to preview. The pin falls at the end of the warm-up, two
-* conversions of level 0 at 1 MS/s follow, then the staircase. After the
-* staircase the pin rises again and eight levels at 10 MS/s give the
-* recovery (speed_recovery).
+* before a change to preview. The pin falls at the end of the warm-up, and
+* four conversions of level 0 at 1 MS/s follow before the staircase, because
+* the stage-1 common mode was still 39 mV low at the first level after two.
+* After the staircase the pin rises again and eight levels at 10 MS/s give
+* the recovery (speed_recovery).
 .param ramp         = 0
 .param period_warm  = 100n
 .param warm_count   = 8
@@ -14,7 +15,7 @@
 .param speed_warm   = {vdd}
 .param period       = 1u
 .param speed_level  = 0
-.param settle_count = 2
+.param settle_count = 4
 .param back_count   = 8
 .include converter.inc
 

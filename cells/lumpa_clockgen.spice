@@ -12,12 +12,24 @@ Xb1n     a1    phi1  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   
 Xb1p     a1    phi1  vdd   vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 
 * late delay, about 0.6 ns at tt
-* The two long-channel inverters switch in opposite directions, so the rising
-* and falling edges are delayed alike. The short pair restores the edge.
-Xd1an    d1a   a1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xd1ap    d1a   a1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.75 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xd1bn    d1b   d1a   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xd1bp    d1b   d1a   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.75 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* Long inverters here dumped their channel charge into a bare gate node,
+* which passed both rails by 0.27 V at ss_cold. Each stage now drives a MOS
+* capacitor and falls through a starved pull-down. The two stages switch in
+* opposite directions, so every edge passes one starved fall and the rising
+* and falling delays match. The short pair restores the edge.
+* minimum switch, little channel charge
+Xd1an    d1a   a1    d1as  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* always-on, sets the 0.6 ns
+Xd1as    d1as  vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1.1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* 1 um matches rise and fall
+Xd1ap    d1a   a1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* 2/1 um gate swamps the switch charge
+Xd1ac    vss   d1a   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+* second stage, same sizes
+Xd1bn    d1b   d1a   d1bs  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xd1bs    d1bs  vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1.1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xd1bp    d1b   d1a   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xd1bc    vss   d1b   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 Xd1cn    d1c   d1b   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xd1cp    d1c   d1b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 Xd1dn    l1    d1c   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -69,11 +81,15 @@ Xp1lb3p  p1lb  p1lb2 vdd   vdd  sky130_fd_pr__pfet_01v8 w=65   l=0.15 ad=18.85  
 Xb2n     a2    phi2  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 Xb2p     a2    phi2  vdd   vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 
-* late delay, about 0.6 ns at tt
-Xd2an    d2a   a2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xd2ap    d2a   a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.75 ad=0.29   as=0.29   pd=2.58  ps=2.58
-Xd2bn    d2b   d2a   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xd2bp    d2b   d2a   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.75 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* late delay, as phase 1
+Xd2an    d2a   a2    d2as  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xd2as    d2as  vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1.1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xd2ap    d2a   a2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xd2ac    vss   d2a   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xd2bn    d2b   d2a   d2bs  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xd2bs    d2bs  vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1.1  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xd2bp    d2b   d2a   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xd2bc    vss   d2b   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 Xd2cn    d2c   d2b   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xd2cp    d2c   d2b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 Xd2dn    l2    d2c   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58

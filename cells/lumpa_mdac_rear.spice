@@ -23,6 +23,13 @@ Xcfn     topn   bfn    sky130_fd_pr__cap_mim_m3_1 w=18.936 l=3.125
 * vcmi is near 0.35 V, so an NMOS alone stays well on
 Xtopp    topp   se     vcmi   vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtopn    topn   se     vcmi   vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* summing-node clamps
+* Beyond full scale the summing node is pushed below ground as hold begins,
+* while the output still slews from its reset level. Each diode from vcmi
+* holds it near vcmi - Vt and leaks nothing in range, where the node stays
+* within 0.2 V of vcmi.
+Xtopcp   vcmi   vcmi   topp   vss    sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtopcn   vcmi   vcmi   topn   vss    sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------------------
 * Sampling switches
@@ -70,6 +77,19 @@ Xdbmnp   bsbn   blob   vrefp  vdd    sky130_fd_pr__pfet_01v8 w=40    l=0.15 ad=1
 Xrstn    fbp    sl     fbn    vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrstp    fbp    slb    fbn    vdd    sky130_fd_pr__pfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* output clamps
+* A saturated output rests on a rail, the switch edges at the end of hold
+* push it beyond the rail, and the next stage samples it there, so its
+* plates start the hold phase outside the supply. The clamps hold each
+* output between about vrefn - Vt and vrefp + |Vt|, well outside the 0.53
+* to 1.27 V that a residue reaches. Each takes the OTA's whole output
+* current (after power-up both outputs are pulled high), and the PMOS sits
+* in a well on its own output to keep its threshold low.
+Xrsthp   vss    vrefp  fbp    fbp    sky130_fd_pr__pfet_01v8 w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrsthn   vss    vrefp  fbn    fbn    sky130_fd_pr__pfet_01v8 w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrstlp   vdd    vrefn  fbp    vss    sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrstln   vdd    vrefn  fbn    vss    sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * ---------------------------------------------------------------------------
 * Bootstrapped flip switches
 * ---------------------------------------------------------------------------
@@ -79,11 +99,14 @@ Xrstp    fbp    slb    fbn    vdd    sky130_fd_pr__pfet_01v8 w=8     l=0.15 ad=2
 * output. While the stage samples, the bootstrap capacitor charges to vdd,
 * ng sits at vdd and the switch gate rests on the bottom plate, which is
 * held low. In hold the bottom plate follows the output and ng follows the
-* bottom plate, so no device holds more than vdd or the output level between
-* its terminals, edges included. Xf*ngt keeps ng on the bottom plate through
-* the gap after hold and is weak, so that Xf*ngh can lift ng to open the
-* switch. Xf*pre lifts the bottom plate as hold begins, before the charge
-* that the gate draws from the capacitor can push it below ground.
+* bottom plate. The gate then rides about 0.83 vdd above the output, and no
+* device holds more than vdd or the output level between its terminals,
+* edges included, as long as the output and the feedback plate stay within
+* the rails, which the output clamps ensure. Xf*ngt keeps ng on the bottom
+* plate through the gap after hold and is weak, so that Xf*ngh can lift ng
+* to open the switch. Xf*pre lifts the bottom plate as hold begins, before
+* the charge that the gate draws from the capacitor can push it below
+* ground.
 
 * flip switch, 5/0.15 for about 300 ohm at ss_cold
 Xflpp    fbp    gbp    bfp    vss    sky130_fd_pr__nfet_01v8 w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -92,9 +115,11 @@ Xfpchg   vdd    gbp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0
 Xfpdis   cbbp   sl     vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide, so that the gate follows the capacitor before the bottom plate rises
 Xfpon    gbp    ngp    cbtp   cbtp   sky130_fd_pr__pfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* the shorted Xf*ngc cancels the kick of seb on ng
+* The shorted Xf*ngc cancels the kick of seb on ng. The two edges can be
+* 0.2 ns apart, so the gate load Xf*ngk halves what is left.
 Xfpngh   ngp    seb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xfpngc   ngp    se     ngp    vdd    sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfpngk   vss    ngp    vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfpngc   ngp    se     ngp    vdd    sky130_fd_pr__pfet_01v8 w=0.55  l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 Xfpngl   ngp    hl     cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfpngt   ngp    gbp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfpoff   gbp    ngp    cbbp   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,9 +133,11 @@ Xfnchg   vdd    gbn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0
 Xfndis   cbbn   sl     vss    vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide, so that the gate follows the capacitor before the bottom plate rises
 Xfnon    gbn    ngn    cbtn   cbtn   sky130_fd_pr__pfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* the shorted Xf*ngc cancels the kick of seb on ng
+* The shorted Xf*ngc cancels the kick of seb on ng. The two edges can be
+* 0.2 ns apart, so the gate load Xf*ngk halves what is left.
 Xfnngh   ngn    seb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xfnngc   ngn    se     ngn    vdd    sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xfnngk   vss    ngn    vss    vss    sky130_fd_pr__nfet_01v8 w=1     l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfnngc   ngn    se     ngn    vdd    sky130_fd_pr__pfet_01v8 w=0.55  l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 Xfnngl   ngn    hl     cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfnngt   ngn    gbn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=0.42  l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xfnoff   gbn    ngn    cbbn   vss    sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -55,11 +55,15 @@ Xtopn    srcn   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=64    l=1    ad=1
 * and is refreshed from vcm and vbn while the stage holds, so the hold phase
 * sees only the fixed Cc. Cr is twice Cc, so each sampling phase removes
 * two thirds of the common-mode error, and the loop settles within a few
-* conversions after power-up or a speed change.
-Xccp     outp   vctrl  sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-Xccn     outn   vctrl  sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-Xcrp     crpo   crpc   sky130_fd_pr__cap_mim_m3_1 w=7.54 l=7.54
-Xcrn     crno   crnc   sky130_fd_pr__cap_mim_m3_1 w=7.54 l=7.54
+* conversions after power-up or a speed change. In hold a charge on vctrl
+* moves the output common mode by that charge over 2 Cc, and a change of
+* the control level needed by about 1 + Cg/2Cc times that change, with
+* about 1.1 pF of sink gates. Cc of 114 fF, twice the first value, holds
+* the residue common mode within 10 mV over mid-scale levels at tt.
+Xccp     outp   vctrl  sky130_fd_pr__cap_mim_m3_1 w=7.54 l=7.54
+Xccn     outn   vctrl  sky130_fd_pr__cap_mim_m3_1 w=7.54 l=7.54
+Xcrp     crpo   crpc   sky130_fd_pr__cap_mim_m3_1 w=10.66 l=10.66
+Xcrn     crno   crnc   sky130_fd_pr__cap_mim_m3_1 w=10.66 l=10.66
 
 * connect on se
 Xsop     outp   se     crpo   vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -58,11 +58,13 @@ Xtopn    srcn   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=20    l=1    ad=5
 * and is refreshed from vcm and vbn while the stage holds, so the hold phase
 * sees only the fixed Cc. Cr is twice Cc, so each sampling phase removes
 * two thirds of the common-mode error, and the loop settles within a few
-* conversions after power-up or a speed change.
-Xccp     outp   vctrl  sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-Xccn     outn   vctrl  sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-Xcrp     crpo   crpc   sky130_fd_pr__cap_mim_m3_1 w=5.26 l=5.26
-Xcrn     crno   crnc   sky130_fd_pr__cap_mim_m3_1 w=5.26 l=5.26
+* conversions after power-up or a speed change. Cc is twice its first
+* value (55 fF), as in the front OTA, to hold the residue common mode in
+* hold.
+Xccp     outp   vctrl  sky130_fd_pr__cap_mim_m3_1 w=5.26 l=5.26
+Xccn     outn   vctrl  sky130_fd_pr__cap_mim_m3_1 w=5.26 l=5.26
+Xcrp     crpo   crpc   sky130_fd_pr__cap_mim_m3_1 w=7.44 l=7.44
+Xcrn     crno   crnc   sky130_fd_pr__cap_mim_m3_1 w=7.44 l=7.44
 
 * connect on se
 Xsop     outp   se     crpo   vss    sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

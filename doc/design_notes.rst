@@ -49,6 +49,37 @@ and its fix. Figures are from schematic simulations at the corner named.
    plot exists. The start-up and trim benches compute in ``.control`` and
    make their vectors before the first analysis.
 
+1.8 Speed change back to 10 MS/s collapsed every reference
+   While speed was low, the gates of the six three-quarter output legs
+   (about 4.8 pF) were grounded, and the change back joined them to the
+   master node nm (about 3.2 pF). Charge sharing pulled nm below threshold
+   and every OTA reference current fell to about 0.7 uA before it
+   recovered (speed_dip, 17.2% at tt as the figure is now defined). The
+   legs now keep their gates on nm and are switched off in drain and
+   source, so no gate node is recharged at either edge. The worst dip is
+   0.29 to 0.39% over the three corners.
+
+1.9 A drain switch alone
+   Switching the legs in their drains only, the first fix tried, left a
+   15% dip at the change to 1 MS/s: a leg that falls from saturation into
+   triode draws about 0.4 pC of extra gate charge from nm. With the
+   source opened as well, the channel charge stays on the floating leg.
+   The source switch is the wider one, so that its leakage holds the leg
+   near ground through a long 1 MS/s interval.
+
+1.10 Trapezoidal ringing on the bias nodes
+   With the trapezoidal method at a 10 ns step, the small bias nodes rang
+   from step to step: the speed-dip bench saw 2.4 uA flow out of an off
+   device for 20 us, and bias_startup read 2.55 us at ss_cold where the
+   current had settled by 1.99 us. Both decks integrate with Gear.
+
+1.11 m without mult
+   ngspice's m copies one mismatch draw, and the kit scales mismatch by
+   1/sqrt(l w mult). Every unit line of the bias cell (m = N) now carries
+   mult = N. The untrimmed spread at tt fell from -10.2 to 11.6% to -4.5
+   to 1.5%, and the ib1/imon sigma stayed near 0.4%, because the output
+   devices have no m (runs/trim_mirror_mult.md).
+
 2. Comparator, decoder and clock generator
 ==========================================
 
@@ -95,6 +126,42 @@ and its fix. Figures are from schematic simulations at the corner named.
    input holds the dip to 21 mV, 28 mV above tap 6, and stage 6 still
    settles within 2 mV of its ideal residue, which the flash tolerates.
    The inputs now carry about 1 pF each.
+
+2.6 Comparator delay node beyond the rails
+   The evaluation delay was a long (L = 2.5 um) inverter driven by the
+   clock. At every edge it dumped its channel charge into a node that
+   carried only the next inverter's gate, which swung from -0.83 to
+   +0.93 V past the rails, and the junctions of all 15 comparators clamped
+   it. A short switch now discharges a 2/1 um MOS capacitor through an
+   always-on 0.42/1.1 um NMOS, which gives 0.72 ns at tt, and the node
+   stays within 0.03 V of the rails.
+
+2.7 Floating stack nodes of the decoder and the latch
+   The internal nodes of the decoder's NMOS stacks floated once both
+   neighbours turned off as the comparators reset, and gate overlap pulled
+   them to -0.51 V. A minimum PMOS to vdd, gated like the NMOS below, now
+   holds each such node while that NMOS is off. In the SR latch the PMOS
+   stack nodes rose 0.25 V above vdd at every decision. NMOS ties hold
+   them low while the outer PMOS is off, and longer set devices slow the
+   flip so that the held output moves less than 0.15 V.
+
+2.8 StrongARM drains at the start of evaluation
+   When the tail turns on, part of the input pair's inversion charge comes
+   from the drains, which rise 0.18 to 0.22 V above vdd before they
+   discharge. Smaller reset switches and a slower clock changed this by
+   less than 0.02 V. It stays within the 0.3 V of the rail row.
+
+2.9 Late delay nodes beyond the rails
+   The long (L = 0.75 um) inverters of the late delay dumped their channel
+   charge at every edge into a node that carried only the next gate, and
+   in the stress bench at ss_cold d1b and d2b passed both rails by 0.27 V.
+   Each stage now discharges a 2/1 um MOS capacitor through a minimum
+   switch and an always-on 0.84/1.1 um NMOS, and charges it through a 1 um
+   PMOS. The two stages still switch in opposite directions, so every edge
+   passes one starved fall. The delay nodes stay within 0.05 V of the
+   rails, and the late phases follow by 0.61 ns at tt (0.79 ns at ss_cold,
+   0.51 ns at ff_hot), with rising and falling edges within 18 ps of each
+   other.
 
 3. OTA, MDAC and stage
 ======================
@@ -211,8 +278,10 @@ and its fix. Figures are from schematic simulations at the corner named.
 3.17 Clock undershoot on the PMOS that opens the switch
    Opened from seb, the PMOS that lifts ng saw seb undershoot 50 mV below
    ground with its source on vdd, 1.951 V at ff_hot. An always-on PMOS in
-   its source limits the voltage while it conducts, and a shorted PMOS on
-   se cancels the kick of seb on ng, which had reached vdd + 0.22 V.
+   its source was meant to limit the voltage while it conducts, but it was
+   never in the netlist: only the shorted PMOS on se, which cancels the
+   kick of seb on ng (it had reached vdd + 0.22 V), went in. A later trial
+   of the series PMOS is note 3.25.
 
 3.18 Front OTA slowed by the drawn wiring
    The drawn cell adds about 275 fF of wiring to each output (outp and fbp,
@@ -227,6 +296,76 @@ and its fix. Figures are from schematic simulations at the corner named.
    93942d6. The CMFB replica Xbnn keeps its width, because its
    10 uA does not scale. Scaling it with the rest had moved the output
    common mode 65 mV up and cost 6 dB of gain.
+
+3.19 Clock coupling into the front CMFB
+   The front residues sat 58 to 64 mV above VCM at the end of hold, the
+   rear ones within 5 mV, and the front cell's schematic gave -8 mV. The
+   offset was already there at the end of sampling (+61 mV against
+   -22 mV), so the switched-capacitor loop itself settled to a wrong
+   level. In the extraction the control-side plates of the CMFB
+   capacitors sat next to the he and se tracks (11 fF from he to one
+   plate). Such a plate holds vbn in hold and the control node in
+   sampling, so a clock coupled into it pumps about 1.8 V times the
+   coupling into the control node every period, like a refresh to a wrong
+   reference. With the plates on shielded tracks the end of hold read
+   -71 mV, because the control node's own track had moved next to he
+   (8 fF), and a charge on the control node moves the output common mode
+   in hold by that charge over 2 Cc. With the control node shielded as
+   well, stage 1 reads +1.8 mV at the end of hold (tt, six-level deck).
+
+3.20 Cascode bias below ground at power-up
+   As the rear OTA outputs fell from the supply after power-up, the gate
+   overlap of the PMOS cascodes pulled their bias node 0.22 V below
+   ground, 2.02 V across the weak diode that sets it. About 0.5 pF from
+   the node to vdd holds the diode within 1.73 V at tt.
+
+3.21 Residue common mode that followed the decisions
+   With the front CMFB shielded (note 3.19) the 10 MS/s staircase at tt
+   still read residue common modes of -12 to -30 mV over the mid-scale
+   levels, in every stage, decaying over two or three conversions after a
+   decision changed. In hold the control node is floating, so a charge on
+   it or a change of the control level that the sinks need is multiplied
+   by about 1 + Cg/2Cc at the output, about 11 with Cc of 57 fF against
+   1.1 pF of sink gates. On an eight-level mid-scale deck, twice the Cc
+   and Cr area (front 114 and 228 fF, rear 55 and 111 fF) gave -3.7 to
+   -9.4 mV, four times gave -4.6 to -16.9 mV with a static offset near
+   -12 mV in the rear stages, and widening the CMFB replica by 17% moved
+   every stage about 17 mV up. Twice the area was kept.
+
+3.22 Overrange beyond the rails
+   With every stage deciding D = +1, an input beyond full scale saturates
+   the rear OTAs, whose outputs rest on a rail. The DAC switches that open
+   at the end of hold push such an output about 0.1 V further out, and the
+   next stage samples it on that same edge, adding 0.1 to 0.2 V of its own
+   switch charge, so its plates started hold at up to 2.08 V with the
+   switch gates at 0. This accounted for every device above 1.95 V in the
+   overrange stress run (2.094 V at ff_hot, the flip, sampling, reset and
+   pre-charge devices of stages 4 to 6); the bootstrap itself kept the
+   flip switch gate about 0.83 vdd above the output. Each output now has
+   an NMOS clamp gated by vrefn and a PMOS clamp gated by vrefp, in a well
+   on its own output, which hold a saturated output near 0.15 and 1.66 V
+   at ff_hot and are off over the 0.53 to 1.27 V of a residue. The stress
+   figure fell to 1.931 V at ff_hot.
+
+3.23 Summing node below ground
+   Beyond full scale the summing node jumps down as hold begins, while the
+   output still slews from its reset level, and the top-plate switch's
+   junction caught it at -0.5 V. A diode-connected NMOS from vcmi to each
+   summing node holds it near vcmi - Vt and stays off in range. The node
+   now stays 0.195 V below ground at ff_hot and 0.279 V at ss_cold, but
+   0.345 V at tt, where the clamp's threshold is higher.
+
+3.24 Kick on ng from skewed phases
+   seb rises up to 0.2 ns before se falls, so the shorted Xf*ngc cancels
+   its kick late, and ng reached vdd + 0.08 V during power-up. A 1/1 um
+   NMOS gate load on ng (Xf*ngk) and a wider Xf*ngc keep ng within 1.93 V
+   of the bottom plate.
+
+3.25 Series PMOS on the ng pull-up
+   An always-on PMOS in the source of Xf*ngh, meant to take the seb
+   undershoot off its gate oxide, lowered the peak by 7 mV only, and in
+   the extracted cell the rising seb kicked its inner node to vdd + 0.11 V
+   (2.008 V). It was removed.
 
 4. Benches and co-simulation
 ============================
@@ -311,7 +450,8 @@ and its fix. Figures are from schematic simulations at the corner named.
    With the extracted front cells the 10 MS/s staircase took 45 to 81 CPU
    minutes at ss_cold and ff_hot with a 5 ns maximum step, and more than 90
    at tt, where a 0.2 ns step took 42. The deck uses 0.2 ns, which is also
-   the step that the codes are checked against.
+   the step that the codes are checked against. Note 4.21 supersedes the
+   step chosen here.
 
 4.13 Fingers simulated as devices
    Magic writes each finger of a drawn transistor as a device of its own,
@@ -344,7 +484,8 @@ and its fix. Figures are from schematic simulations at the corner named.
    (23.7). At 0.2 ns the threshold changed neither the codes nor the
    count (46,176 iterations). Both staircases and the speed toggle set it.
    The 1 ns step still moved the code of level 0 (1 against 0), so the
-   10 MS/s staircase keeps 0.2 ns.
+   10 MS/s staircase keeps 0.2 ns. Note 4.21 supersedes that choice; the
+   pivot threshold stands.
 
 4.15 Operating point of the settling bench
    With the merged netlist of the front cells, the operating point of
@@ -405,6 +546,27 @@ and its fix. Figures are from schematic simulations at the corner named.
    1.052 mV against 0.782, 0.830 and 1.054 mV with twenty (clean-clone CI
    of commit 3320550), and each run takes about 1.9 CPU minutes instead
    of 4.1. The bench now warms up for six periods.
+
+4.21 Staircase step after the flash inputs were loaded
+   Notes 4.12 and 4.14 kept the 10 MS/s staircase at 0.2 ns, because a
+   1 ns step moved the code of level 0. That code was moved by the flash
+   kickback of note 2.5, which the 0.2 ns step resolved and the 1 ns step
+   did not. Once each flash input carried about 1 pF, the 1 ns and 0.2 ns
+   steps gave the same 64 codes at all three corners (runs/step_check.md,
+   section 5), and the 10 MS/s deck runs at 1 ns since.
+
+4.22 A function that chooses between functions
+   ngspice refused a .func whose conditional operator calls another
+   .func ("no such function"), although the same expression works inside
+   a behavioural source. The staircase's choice between the staircase
+   level and the levels after the speed change is therefore written as
+   products with comparisons, which give 1 or 0.
+
+4.23 Plot names inside a condition
+   In the staircase's control section ``if {$run_plot}.warm_read > 0``
+   found no vector, although ``let`` accepts the same form. The condition
+   is evaluated while the run's plot is current, and only the writing of
+   the file switches plots.
 
 5. Real-number model
 ====================

@@ -31,11 +31,13 @@ set row {
     Xfpdis  nfet xmdac_cbbp vss    sl     vss    2     0.15
     Xfpngl  nfet xmdac_ngp  xmdac_cbbp hl vss    1     0.15
     Xfpngt  nfet xmdac_ngp  xmdac_cbbp xmdac_gbp vss 0.42 1
+    Xfpngk  nfet vss        vss    xmdac_ngp vss  1     1
     Xfpoff  nfet xmdac_gbp  xmdac_cbbp xmdac_ngp vss 1 0.15
     Xfpref  nfet fbp        xmdac_cbbp xmdac_gbp vss 2 0.15
     Xfppre  nfet fbp        xmdac_cbbp hl vss    0.5   0.15
     Xflpp   nfet fbp        xmdac_bfp  xmdac_gbp vss 5 0.15
     Xrstn   nfet fbp        fbn    sl     vss    4     0.15
+    Xrstlp  nfet vdd        fbp    vrefn  vss    24    0.15
     group pmos vdd
     Xdapp   pfet xmdac_bsap vrefp  ahib   vdd    40    0.15
     Xdamp   pfet xmdac_bsap vrefn  alob   vdd    10    0.15
@@ -45,8 +47,10 @@ set row {
     Xsbpp   pfet vinp       xmdac_bsbp slb vdd   64    0.15
     Xsfpp   pfet vinp       xmdac_bfp  slb vdd   64    0.15
     Xfpngh  pfet xmdac_ngp  vdd    seb    vdd    0.84  0.15
-    Xfpngc  pfet xmdac_ngp  xmdac_ngp se  vdd    0.42  0.15
+    Xfpngc  pfet xmdac_ngp  xmdac_ngp se  vdd    0.55  0.15
     Xrstp   pfet fbp        fbn    slb    vdd    8     0.15
+    group pmos fbp
+    Xrsthp  pfet vss        fbp    vrefp  fbp    32    0.15
     group pmos xmdac_cbtp
     Xfpchg  pfet vdd        xmdac_cbtp xmdac_gbp xmdac_cbtp 2 0.15
     Xfpon   pfet xmdac_gbp  xmdac_cbtp xmdac_ngp xmdac_cbtp 6 0.15
@@ -54,6 +58,7 @@ set row {
     Xbcp    cap  xmdac_cbtp xmdac_cbbp 8.51
     group array
     group nmos
+    Xtopcp  nfet vcmi       topp   vcmi   vss    8     0.15
     Xtopp   nfet topp       vcmi   se     vss    4     0.15
     group pmos xota_tail
     Xdl     pfet xota_tail  xota_tail xota_tail xota_tail 5 0.3
@@ -64,6 +69,7 @@ set row {
     Xdr     pfet xota_tail  xota_tail xota_tail xota_tail 5 0.3
     group nmos
     Xtopn   nfet topn       vcmi   se     vss    4     0.15
+    Xtopcn  nfet vcmi       topn   vcmi   vss    8     0.15
     group pmos vdd
     Xtail   pfet xota_tail  vdd    ibias  vdd    204.8   1
     Xtopp_o pfet xota_srcp  vdd    ibias  vdd    64    1
@@ -95,18 +101,20 @@ set row {
     Xscn    nfet xota_vctrl xota_crnc se   vss    1     0.15
     Xson    nfet outn       xota_crno se   vss    2     0.15
     group cap
-    Xccp    cap  outp       xota_vctrl 5.33
-    Xcrp    cap  xota_crpo  xota_crpc  7.54
-    Xccn    cap  outn       xota_vctrl 5.33
-    Xcrn    cap  xota_crno  xota_crnc  7.54
+    Xccp    cap  outp       xota_vctrl 7.54
+    Xcrp    cap  xota_crpo  xota_crpc  10.66
+    Xccn    cap  outn       xota_vctrl 7.54
+    Xcrn    cap  xota_crno  xota_crnc  10.66
     group cap
     Xbcn    cap  xmdac_cbtn xmdac_cbbn 8.51
     group pmos xmdac_cbtn
     Xfnon   pfet xmdac_gbn  xmdac_cbtn xmdac_ngn xmdac_cbtn 6 0.15
     Xfnchg  pfet vdd        xmdac_cbtn xmdac_gbn xmdac_cbtn 2 0.15
+    group pmos fbn
+    Xrsthn  pfet vss        fbn    vrefp  fbn    32    0.15
     group pmos vdd
     Xfnngh  pfet xmdac_ngn  vdd    seb    vdd    0.84  0.15
-    Xfnngc  pfet xmdac_ngn  xmdac_ngn se  vdd    0.42  0.15
+    Xfnngc  pfet xmdac_ngn  xmdac_ngn se  vdd    0.55  0.15
     Xsfnp   pfet vinn       xmdac_bfn  slb vdd   64    0.15
     Xsbnp   pfet vinn       xmdac_bsbn slb vdd   64    0.15
     Xsanp   pfet vinn       xmdac_bsan slb vdd   64    0.15
@@ -115,10 +123,12 @@ set row {
     Xdamnp  pfet xmdac_bsan vrefp  alob   vdd    40    0.15
     Xdanp   pfet xmdac_bsan vrefn  ahib   vdd    10    0.15
     group nmos
+    Xrstln  nfet vdd        fbn    vrefn  vss    24    0.15
     Xflnn   nfet fbn        xmdac_bfn  xmdac_gbn vss 5 0.15
     Xfnpre  nfet fbn        xmdac_cbbn hl vss    0.5   0.15
     Xfnref  nfet fbn        xmdac_cbbn xmdac_gbn vss 2 0.15
     Xfnoff  nfet xmdac_gbn  xmdac_cbbn xmdac_ngn vss 1 0.15
+    Xfnngk  nfet vss        vss    xmdac_ngn vss  1     1
     Xfnngt  nfet xmdac_ngn  xmdac_cbbn xmdac_gbn vss 0.42 1
     Xfnngl  nfet xmdac_ngn  xmdac_cbbn hl vss    1     0.15
     Xfndis  nfet xmdac_cbbn vss    sl     vss    2     0.15

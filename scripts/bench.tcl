@@ -102,8 +102,11 @@ rphi2 phi2_src phi2 50
 "
 }
 
-# The core, and the start state of the staircases: every CMFB control node
-# near its settled value and every residue at the common mode
+# The core, and a set start: every CMFB control node near its settled
+# value and every residue at the common mode. The stress bench and the
+# model's block runs keep this .ic to save the warm-up that a start from
+# the operating point needs; the power-up itself is judged by the 10 MS/s
+# staircase, which starts from a supply ramp without it.
 proc bench::core_instance {} {
     return "xcore vdd 0 vinp vinn vrefp vrefn phi1 phi2 speed trim0 trim1 trim2 trim3 imon
 + q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo f0 f1 f2 lumpa_core

@@ -34,7 +34,9 @@ proc model_blocks::periods {} {
 }
 
 # The whole core at 10 MS/s with held levels. Each level is set in the
-# middle of the phi2 before the phi1 that samples it.
+# middle of the phi2 before the phi1 that samples it. The core starts from
+# the set state of bench::core_instance (.ic on the control nodes and
+# residues), which keeps the run to two warm-up periods.
 proc model_blocks::residue_deck {header netlist parents vdd} {
     variable levels
     variable warm
