@@ -99,7 +99,7 @@ CROSSINGS     := ss_cold_low ff_hot_low ff_hot_high
 CROSS_BENCHES := bias_startup mdac1_loop mdac1_settle stress comparator_offset
 CROSS_RUNS    := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSS_BENCHES),$(RUNS_OUT)/crossings/$(bench).$(corner)/status.txt))
 
-.PHONY: crossings crossing-runs switch-sweep speed-toggle
+.PHONY: crossings crossing-runs switch-sweep speed-toggle toggle-runs
 
 # two simulations at a time
 crossings: rtl extracted
@@ -116,9 +116,20 @@ switch-sweep: extracted
 	sh scripts/run_bench.sh $(RUNS_CONFIG) switch_sweep ss_cold $(RUNS_OUT)/switch_sweep
 	tclsh scripts/run_record.tcl switch_sweep runs/switch_sweep.md $(RUNS_OUT)/switch_sweep
 
+# two corners at a time, the record in corner order
+TOGGLE_CORNERS := tt ss_cold ff_hot
+TOGGLE_RUNS    := $(foreach corner,$(TOGGLE_CORNERS),$(RUNS_OUT)/speed_toggle/$(corner)/status.txt)
+
 speed-toggle: rtl extracted
-	sh scripts/run_bench.sh $(RUNS_CONFIG) speed_toggle tt $(RUNS_OUT)/speed_toggle
-	tclsh scripts/run_record.tcl speed_toggle runs/speed_toggle.md $(RUNS_OUT)/speed_toggle
+	rm -rf $(RUNS_OUT)/speed_toggle
+	$(MAKE) -j2 toggle-runs
+	tclsh scripts/speed_toggle_post.tcl record runs/speed_toggle.md \
+	    $(foreach corner,$(TOGGLE_CORNERS),$(RUNS_OUT)/speed_toggle/$(corner))
+
+toggle-runs: $(TOGGLE_RUNS)
+
+$(RUNS_OUT)/speed_toggle/%/status.txt:
+	sh scripts/run_bench.sh $(RUNS_CONFIG) speed_toggle $* $(@D)
 
 # ---------------------------------------------------------------------------
 # Bias mirror record: trim with 30 mismatch samples, outside CI

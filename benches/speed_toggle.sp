@@ -13,8 +13,8 @@
 .param fast       = 100n
 .param slow       = 1u
 .param fast_count = 32
-.param slow_count = 20
-.param back_count = 20
+.param slow_count = 24
+.param back_count = 32
 .param latency    = 5
 .param edge       = 1n
 .param gap        = 4n
@@ -35,13 +35,16 @@
 * ---------------------------------------------------------------------------
 * Input levels
 * ---------------------------------------------------------------------------
-* Four levels at code centres (codes 32, 224, 104 and 152) repeat in turn,
-* so every conversion has a settled code to compare with. Each level starts
-* a quarter of the previous period before its conversion and ramps over one
-* edge time, as in the staircases.
+* Eight levels at code centres repeat in turn: both full-scale ends and
+* 2.5 LSB either side of each stage-1 threshold (+-32 LSB), in the order
+* of staircase::back_levels in scripts/staircase.tcl. Every segment holds
+* whole cycles, so each one starts on the low full-scale end. Each level
+* starts a quarter of the previous period before its conversion and ramps
+* over one edge time, as in the staircases.
 .param lsb = {1.0 / 256}
-.func step_code(k) 128 + (2 * (k - 2 * floor(k / 2)) - 1) * (96 - 72 * floor((k - 4 * floor(k / 4)) / 2))
-.func step_level(k) lsb * (step_code(k) - 127.5)
+.func cycle_level(i) i < 0.5 ? -127.5 : i < 1.5 ? 29.5 : i < 2.5 ? -34.5 : i < 3.5 ? 127.5
++                  : i < 4.5 ? -29.5 : i < 5.5 ? 34.5 : i < 6.5 ? -127.5 : 127.5
+.func step_level(k) lsb * cycle_level(k - 8 * floor(k / 8))
 .func step_index(t) t < toggle - 0.25 * fast ? max(0, floor((t - start + 0.25 * fast) / fast))
 +                 : (t < back - 0.25 * slow ? fast_count + floor((t - toggle + 0.25 * slow) / slow)
 +                 : fast_count + slow_count + max(0, floor((t - back + 0.25 * fast) / fast)))
@@ -54,13 +57,16 @@
 +                 * max(0, 1 - (t - step_start(step_index(t))) / edge) * min(1, step_index(t))
 
 * The input starts at mid-scale and reaches the first level 5 ns later,
-* before the first phi1: with the .ic below and the first level (code 32)
-* applied at t = 0, the transient operating point stopped with too small a
-* step; from mid-scale dynamic gmin stepping converges.
+* before the first phi1: with the .ic below and the first level applied at
+* t = 0, the transient operating point stopped with too small a step; from
+* mid-scale dynamic gmin stepping converges.
 binp vinp_src 0 v = 0.9 + 0.5 * step_input(time) * min(1, time / 5n)
 binn vinn_src 0 v = 0.9 - 0.5 * step_input(time) * min(1, time / 5n)
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
+
+* level of the conversion being sampled, in LSB, for the post
+blevel input_lsb 0 v = step_level(step_index(time)) / lsb
 
 * ---------------------------------------------------------------------------
 * Phases and speed pin
@@ -134,7 +140,7 @@ awrite [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_error] [c7 c6 c5 c4 c3
 .model to_volts dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
 
 .save c7 c6 c5 c4 c3 c2 c1 c0 valid error i(vdd)
-.save xcore.r1p xcore.r1n xcore.tap4
+.save xcore.r1p xcore.r1n xcore.tap4 input_lsb
 
 * Start every CMFB control node near its settled value and every residue
 * at the common mode, as the staircases do. With the extracted front cell,
@@ -155,14 +161,15 @@ awrite [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_error] [c7 c6 c5 c4 c3
 * ---------------------------------------------------------------------------
 * Codes and common mode of every conversion
 * ---------------------------------------------------------------------------
-* Conversion k is sampled in the period that starts at begin[k]. Its code
-* is read in the middle of the period latency conversions later, and the
-* stage-1 output common mode, against tap 4, 2 ns before its hold phase
-* ends.
+* Conversion k is sampled in the period that starts at begin[k], and its
+* level is read a quarter into that period. Its code is read in the middle
+* of the period latency conversions later, and the stage-1 output common
+* mode, against tap 4, 2 ns before its hold phase ends.
 .control
 * The co-simulated logic makes ngspice lower trtol to 1, which doubled the
 * converter's timepoints, so it is set back to 7.
 set xtrtol=7
+set num_threads=1
 run
 
 let total = fast_count + slow_count + back_count
@@ -193,6 +200,7 @@ let valids = vector(total)
 let flags  = vector(total)
 let cms    = vector(total)
 let rates  = vector(total)
+let levels = vector(total)
 let k = 0
 while k < total
   let when = begin[k + latency] + 0.5 * duration[k + latency]
@@ -201,15 +209,19 @@ while k < total
   meas tran error_at find error at=$&when
   let when = begin[k] + duration[k] - gap - 2n
   meas tran cm_at find cm at=$&when
+  let when = begin[k] + 0.25 * duration[k]
+  meas tran level_at find v(input_lsb) at=$&when
   let codes[k]  = code_at
   let valids[k] = valid_at
   let flags[k]  = error_at
   let cms[k]    = 1e3 * cm_at
   let rates[k]  = 1e-6 / duration[k]
+  let levels[k] = level_at
   unlet code_at
   unlet valid_at
   unlet error_at
   unlet cm_at
+  unlet level_at
   let k = k + 1
 end
 
@@ -236,6 +248,7 @@ let valids = {$run_plot}.valids
 let flags  = {$run_plot}.flags
 let cms    = {$run_plot}.cms
 let rates  = {$run_plot}.rates
-wrdata conversions.txt codes valids flags cms rates
+let levels = {$run_plot}.levels
+wrdata conversions.txt codes valids flags cms rates levels
 .endc
 .end

@@ -4,11 +4,12 @@
 * ---------------------------------------------------------------------------
 * The supply, pins and references rise from 0 V in 1 us with no initial
 * condition, as on a chip, and the clocks start 10 ns after the ramp. The
-* 36 warm-up conversions take the staircase's upper levels, so the codes
-* during the power-up are known (powerup_us).
+* 24 warm-up conversions take the staircase's upper levels, so the codes
+* during the power-up are known (powerup_us). Every code was right from
+* the eighth warm-up conversion or earlier at all three corners.
 .param ramp         = 1u
 .param period_warm  = 100n
-.param warm_count   = 36
+.param warm_count   = 24
 .param warm_levels  = 1
 .param speed_warm   = {vdd}
 .param period       = 100n

@@ -11,9 +11,12 @@
 Xref     ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sink replica for the CMFB reference, a folding sink's current density
-* at 10 uA
+* at 10 uA. Its gate sets the control level that the sampling phase
+* restores, and 3.08 um left the sinks' own level 9 to 17 mV below it, so
+* every residue sat about 5 mV low with 20 mV at the worst level. It is
+* 5% wider.
 Xbnp     vbn    ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xbnn     vbn    vbn    vss    vss    sky130_fd_pr__nfet_01v8 w=3.08  l=1.5  ad=0.8932 as=0.8932 pd=6.74 ps=6.74
+Xbnn     vbn    vbn    vss    vss    sky130_fd_pr__nfet_01v8 w=3.25  l=1.5  ad=0.9425 as=0.9425 pd=7.08 ps=7.08
 
 * NMOS cascode gate, a weak diode sets the folding nodes near 0.4 V
 Xbcp     vbnc   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58

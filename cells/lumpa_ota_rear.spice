@@ -10,9 +10,11 @@
 * reference diode, 8/1 per 10 uA unit for a low overdrive on the tail
 Xref     ibias  ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* sink replica for the CMFB reference, 2/13 of a folding sink
+* sink replica for the CMFB reference, 2/13 of a folding sink. 3.08 um
+* left the sinks' own control level 17 mV below its gate, so every residue
+* sat about 7 mV low with 16 mV at the worst level. It is 9% wider.
 Xbnp     vbn    ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xbnn     vbn    vbn    vss    vss    sky130_fd_pr__nfet_01v8 w=3.08  l=1.5  ad=0.8932 as=0.8932 pd=6.74 ps=6.74
+Xbnn     vbn    vbn    vss    vss    sky130_fd_pr__nfet_01v8 w=3.35  l=1.5  ad=0.9715 as=0.9715 pd=7.28 ps=7.28
 
 * NMOS cascode gate, a weak diode sets the folding nodes near 0.4 V
 Xbcp     vbnc   ibias  vdd    vdd    sky130_fd_pr__pfet_01v8 w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -353,7 +353,9 @@ and its fix. Figures are from schematic simulations at the corner named.
    junction caught it at -0.5 V. A diode-connected NMOS from vcmi to each
    summing node holds it near vcmi - Vt and stays off in range. The node
    now stays 0.195 V below ground at ff_hot and 0.279 V at ss_cold, but
-   0.345 V at tt, where the clamp's threshold is higher.
+   0.345 V at tt, where the clamp's threshold is higher. With 16 um the
+   rear clamps gave 0.319 V at tt and with 32 um 0.272 V, so the rear
+   clamps are 32 um wide.
 
 3.24 Kick on ng from skewed phases
    seb rises up to 0.2 ns before se falls, so the shorted Xf*ngc cancels
@@ -366,6 +368,25 @@ and its fix. Figures are from schematic simulations at the corner named.
    undershoot off its gate oxide, lowered the peak by 7 mV only, and in
    the extracted cell the rising seb kicked its inner node to vdd + 0.11 V
    (2.008 V). It was removed.
+
+3.26 CMFB replica below the sinks' level
+   With the larger Cc of note 3.21, the whole 10 MS/s staircase still read
+   every residue about 5 to 8 mV low on average, and 16 to 23 mV low at
+   the worst levels, at every corner. The sampling phase restores the
+   control node to the replica's gate voltage vbn, but the sinks need a
+   level 9 mV (front) to 17 mV (rear) below it, and that difference
+   appears at the output. The replicas are 5% (front, 3.25 um) and 9%
+   (rear, 3.35 um) wider, and the worst residue common mode fell to
+   7.6 mV at tt and 10.7 mV at ff_hot.
+
+3.27 Clock undershoot through the front cell's channel
+   After the clock generator's delay was rebuilt (note 2.9) the
+   complement early phase p1eb fell 62 mV below ground at ff_hot, and the
+   PMOS that lifts ng, gated by seb with its source on vdd, saw 1.962 V.
+   The front cell's seb track ran beside se (36 fF), and se fell before
+   seb rose. Restoring the delay's old load on the buffer moved the dip to
+   p1e and made p1eb 0.10 V at tt. seb now lies between shields, and the
+   dip is 24 mV at ff_hot (stress 1.936 V).
 
 4. Benches and co-simulation
 ============================

@@ -285,10 +285,13 @@ table gives each case with its severity, fix and cover, as in section 1.
        fails LVS, and signoff then writes no netlist, so such a slip cannot
        reach the model rows.
      - minor
-     - The planted circuit fault leaves one Cf unit unconnected in the
-       schematic and the layout script alike, so LVS passes and only the
-       model rows see it.
-     - [[fault]] front_cf_open against model_dnl
+     - The planted circuit fault ties one DAC switch of the front cell to
+       the wrong reference in the schematic and the layout script alike,
+       so LVS passes and only the model rows see it. Its faulted runs take
+       as long as clean ones, so it runs in CI. It replaced a fault that
+       left one Cf unit unconnected, whose clipping runs took about 6 CPU
+       minutes each and ran at a release only.
+     - [[fault]] front_dac_ref against model_missing_codes
    * - M7
      - The speed toggle deck's operating point did not converge with the
        extracted front cells, so the record ran past its limit.
@@ -296,3 +299,106 @@ table gives each case with its severity, fix and cover, as in section 1.
      - The deck starts as the staircases do and ramps its input from
        mid-scale (design note 4.18).
      - runs/speed_toggle.md
+
+3. Findings on the built converter
+==================================
+
+The built circuit was read again, and the common mode of every stage was
+measured, for cases that no bench of the specification sees: power-up,
+speed changes, overrange inputs and nodes beyond the rails. The table below
+gives each finding with its fix and the run that covers it. Unless a row
+says otherwise, the figures come from the sign-off run named in section 1
+of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - While speed is low the gates of the six three-quarter output legs
+       are grounded, and the change back to 10 MS/s joins them to the
+       master node, which falls below threshold, so every OTA reference
+       collapses (17.2% below its new value at tt as speed_dip measures
+       it).
+     - serious
+     - The legs keep their gates on the master node and are switched off
+       in drain and source, and imon has always-on twins of the switches
+       (design notes 1.8 and 1.9).
+     - project rows speed_dip at every corner and speed_recovery at tt
+       (the 1 MS/s staircase ends with a change back to 10 MS/s and eight
+       full-scale and near-threshold levels); runs/speed_toggle.md at
+       tt, ss_cold and ff_hot
+   * - T2
+     - The front residues sat 58 to 64 mV above VCM, which costs the next
+       stage's comparators about 40 mV of their 62.5 mV share.
+     - serious
+     - Clock coupling in the drawn front cell pumped charge into the CMFB
+       control node. The control node and the CMFB plates lie on shielded
+       tracks (design note 3.19), Cc and Cr are twice as large and the
+       CMFB replicas 5% and 9% wider (notes 3.21 and 3.26).
+     - project rows cm_error_10msps at every corner and cm_error_1msps at
+       tt; comparator_offset with its input common mode at VCM and
+       VCM +- 15 mV
+   * - T3
+     - A real power-up leaves every CMFB control node near ground, so
+       every OTA output starts at a rail, and 132 devices passed 1.95 V at
+       ff_hot.
+     - serious
+     - The output clamps of U1 keep the outputs and the sampled plates
+       within the rails, the rear cascode bias is decoupled to vdd (note
+       3.20), and seb is shielded in the front cell (note 3.27).
+     - the 10 MS/s staircase, which starts from a 1 us supply ramp with no
+       initial condition: project rows powerup_stress and powerup_time at
+       every corner
+   * - U1
+     - An input beyond full scale doubles from stage to stage, and at 0.60
+       and 1.20 V single-ended devices of stages 4 to 6 reached 2.09 V at
+       ff_hot; the stress bench judged stages 1 and 3 only.
+     - serious
+     - Output clamps on each MDAC output and summing-node clamps (design
+       notes 3.22 and 3.23). The flip switch's on-resistance at ss_cold is
+       0.242 kohm against 1 kohm.
+     - project row stress over every device of the six residue cells at
+       full scale, 2% over and 0.60/1.20 V, every corner; the absolute
+       maximum ratings of the datasheet; runs/switch_sweep.md
+   * - U2
+     - The drawn core could not be signed off as first planned (ideal wire
+       loads in its schematic, hierarchical probes).
+     - serious
+     - Later work: the core is drawn and assembled in a later release.
+     - not covered in this release
+   * - U3
+     - The new checks would break the CPU budget if each ran on its own.
+     - serious
+     - The power-up rides on the 10 MS/s staircase, the speed change on the
+       1 MS/s staircase, overrange and rails on the stress bench; the full
+       speed toggles are recorded runs.
+     - the CPU report of the final clean-clone run (README, section 4)
+   * - U4
+     - The stage-1 calibration cannot measure the weights at zero input.
+     - serious
+     - Later work: the calibration mode is a later release.
+     - not covered in this release
+   * - U5
+     - Merged fingers carried the mismatch of one finger (m without mult).
+     - moderate
+     - The finger merge writes mult = m, and the bias cell's unit lines
+       carry mult (design note 1.11).
+     - tests/merge_fingers.test (mult-1, mult-2, bad-6); the sign-off's
+       extraction check accepts the lines; runs/trim_mirror_mult.md
+   * - V1
+     - The comparator's delay node swung 0.8 V beyond both rails at every
+       edge, decoder stack nodes reached -0.37 V and latch nodes vdd +
+       0.25 V.
+     - serious
+     - Starved delay stages into MOS capacitors in the comparator and the
+       clock generator, holding devices on the floating stack nodes
+       (design notes 2.6 to 2.9).
+     - project row rail over every node of the six stages, the flash and
+       the clock generator, every corner
+

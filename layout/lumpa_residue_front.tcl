@@ -91,7 +91,7 @@ set row {
     Xrcp    nfet xota_vbn   xota_crpc he   vss    1     0.15
     Xsinkp  nfet xota_foldp vss    xota_vctrl vss 64   1.5
     Xcasnp  nfet outp       xota_foldp xota_vbnc vss 25.6 0.5
-    Xbnn    nfet xota_vbn   vss    xota_vbn vss  3.08  1.5
+    Xbnn    nfet xota_vbn   vss    xota_vbn vss  3.25  1.5
     Xbcn_o  nfet xota_vbnc  vss    xota_vbnc vss 0.5   2
     Xbpn    nfet xota_vbpc  vss    xota_vbn vss  2     1
     Xcasnn  nfet outn       xota_foldn xota_vbnc vss 25.6 0.5
@@ -168,14 +168,17 @@ set strap       1.6
 # control-side plates are shielded too: a clock that couples into a plate
 # pumps charge into the control node every period (11 fF from he put the
 # front residues 60 mV high), and one that couples into the control node
-# moves the output common mode in hold by the charge over 2 Cc. The rest
-# follow in row order. A shield is a vss track over the whole row,
+# moves the output common mode in hold by the charge over 2 Cc. seb has
+# shields on both sides: where se fell before seb rose, 36 fF between their
+# tracks pulled seb 60 mV below ground, and the PMOS that it gates with
+# its source on vdd then saw 1.96 V. The rest follow in row order. A shield is a vss track over the whole row,
 # strapped to the vss track beyond both ends.
 set first_tracks {
     vss topp shield topn shield
     xmdac_gbp xmdac_gbn xmdac_cbtp xmdac_cbtn xmdac_cbbp xmdac_cbbn xmdac_ngp xmdac_ngn
     shield xmdac_bsap xmdac_bsbp xmdac_bfp shield xmdac_bsan xmdac_bsbn xmdac_bfn shield
     xota_crpc xota_crnc xota_vctrl shield
+    se shield seb shield sl slb shield
 }
 set last_tracks  {shield outp fbp shield fbn outn shield}
 

@@ -7,10 +7,13 @@ source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 namespace eval model_blocks {
     # held input levels (V, differential) after two periods at mid-scale.
     # From the second period on, every stage sees each of the three
-    # decisions, at least 31 mV from its thresholds, before the run ends.
+    # decisions, at least 31 mV from its thresholds, with ideal stages. Two
+    # more periods carry the last levels through stage 6, because a stage
+    # offset is doubled in every stage after it, and one mismatch sample at
+    # ss_cold left stage 6 with decisions of -1 alone over the first four.
     variable levels {-0.458 0.427 0.083 0.371 -0.458 0.456}
     variable warm   2
-    variable drain  0
+    variable drain  2
     variable period 100e-9
     variable start  10e-9
 }

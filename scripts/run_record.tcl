@@ -9,7 +9,7 @@ proc fail {message} {
 }
 
 if {[llength $argv] < 3} {
-    fail "usage: run_record.tcl crossings|switch_sweep|speed_toggle RECORD FOLDER..."
+    fail "usage: run_record.tcl crossings|switch_sweep RECORD FOLDER..."
 }
 set argv [lassign $argv kind record]
 set folders [lsort $argv]
@@ -308,104 +308,11 @@ $figures
 }
 
 # ---------------------------------------------------------------------------
-# Speed toggle
-# ---------------------------------------------------------------------------
-proc speed_toggle_record {infos} {
-    set info [lindex $infos 0]
-    set folder [dict get $info folder]
-    set rows {}
-    foreach fields [tagged_lines $folder toggle_row] {
-        if {[llength $fields] != 6 || ![string is integer -strict [lindex $fields 0]]} continue
-        lappend rows $fields
-    }
-    set figures {}
-    set notes {}
-    foreach path [glob -nocomplain [file join $folder sim spec * * post.log] [file join $folder sim spec * * run.log]] {
-        foreach line [split [read_text $path] \n] {
-            if {[regexp {^((?:code_)?recovery_\S+|power_\S+|return_code_diff_lsb)\s*=\s*(\S+)$} $line - name value]} {
-                dict set figures $name $value
-            } elseif {[regexp {^(?:code_)?recovery_\S+: (.*)$} $line - note]} {
-                lappend notes $note
-            }
-        }
-    }
-    set figure_rows {}
-    foreach {name label unit} {
-        code_recovery_1msps_conversions  {Codes settled after the change to 1 MS/s}  conversions
-        code_recovery_10msps_conversions {Codes settled after the change to 10 MS/s} conversions
-        recovery_1msps_conversions  {Codes and common mode settled after the change to 1 MS/s}   conversions
-        recovery_10msps_conversions {Codes and common mode settled after the change to 10 MS/s}  conversions
-        return_code_diff_lsb        {Settled codes at 10 MS/s, after against before} LSB
-        power_10msps_mw             {Supply power, last four conversions at 10 MS/s before the change} mW
-        power_1msps_mw              {Supply power, last four conversions at 1 MS/s} mW
-    } {
-        set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "not measured"}]
-        lappend figure_rows [list $label $value $unit]
-    }
-    set note_text ""
-    foreach note $notes {
-        append note_text "Note that $note.\n"
-    }
-    if {[dict get $info status] ne "0"} {
-        append note_text "The run ended with exit status [dict get $info status]: [failure $info].\n"
-    }
-    return "# LUMPA speed toggle
-
-The speed pin scales the OTA bias between 10 MS/s and 1 MS/s, and a change
-takes effect once the bias and the common-mode feedback have settled. This
-record gives that time in conversions, from one run of the whole converter
-in transistors (cells/lumpa_core.spice) at tt with the correction logic in
-co-simulation, made outside CI by `make speed-toggle`.
-[front_source $infos]
-
-## 1. Sequence
-
-The testbench benches/speed_toggle.sp converts four input levels in turn,
-at the centres of codes 32, 224, 104 and 152, through three segments:
-
-| Segment | Rate | Speed pin | Conversions |
-|---|---|---|---|
-| first | 10 MS/s | high | 32, from the start state of the staircases (.ic) |
-| slow | 1 MS/s | low | 20 |
-| back | 10 MS/s | high | 20 |
-
-The speed pin and the phases change together, at the rising edge of the
-first phi1 of the new rate. The deck runs with KLU, a 1 ns maximum step and
-xtrtol=7. A conversion is pure when every period from its sampling to its
-code runs at one rate. The four pure conversions that end each segment give
-the settled code and the settled stage-1 output common mode (against tap 4,
-2 ns before the stage-1 hold phase ends) of each level. The recovery counts
-the conversions sampled at the new rate, first included, up to the one from
-which every code equals its settled code and every common mode lies within
-2 mV of its settled value, and the segment must end on two cycles of four
-that agree. The code recovery counts the same way on the codes alone, and
-gives the conversions that a user discards after a change.
-
-## 2. Recovery
-
-The figures of the run are given below.
-
-[table {Figure Value Unit} $figure_rows]
-$note_text
-## 3. Conversions
-
-Every conversion of the run is listed below. Mixed conversions were in the
-pipeline at a change, and are not counted.
-
-[table {Conversion {Rate (MS/s)} Code Error {Common mode (mV)} State} $rows]
-## 4. Run
-
-[run_table $infos]
-[source_state $infos]"
-}
-
-# ---------------------------------------------------------------------------
 # Record
 # ---------------------------------------------------------------------------
 switch -- $kind {
     crossings    { set text [crossings_record $infos] }
     switch_sweep { set text [switch_sweep_record $infos] }
-    speed_toggle { set text [speed_toggle_record $infos] }
     default      { fail "unknown record kind $kind" }
 }
 set handle [open $record w]
