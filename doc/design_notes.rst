@@ -388,6 +388,18 @@ and its fix. Figures are from schematic simulations at the corner named.
    p1e and made p1eb 0.10 V at tt. seb now lies between shields, and the
    dip is 24 mV at ff_hot (stress 1.936 V).
 
+3.28 Clock lines below ground at power-up
+   From a supply ramp at ff_hot, about 1.1 us after the clocks start, the
+   early phase lines dip 0.10 to 0.11 V below ground as the six OTAs leave
+   the rails together, and the PMOS devices of the bootstrap gated by them
+   with a source or drain near vdd (Xf*ngh, Xf*ngc) see 2.025 V. The
+   output clamps of note 3.22 had brought this from 2.155 V, and shielding
+   seb (note 3.27) changed nothing at power-up. Final clock drivers with
+   twice the NMOS width held the dip to 0.083 V, still over, so they were
+   not kept. The row stays open (signoff/pending); the next step is to
+   start the CMFB control nodes near their running level while the bias
+   starts, so that the OTAs do not leave the rails together.
+
 4. Benches and co-simulation
 ============================
 

@@ -351,7 +351,10 @@ of the README.
      - serious
      - The output clamps of U1 keep the outputs and the sampled plates
        within the rails, the rear cascode bias is decoupled to vdd (note
-       3.20), and seb is shielded in the front cell (note 3.27).
+       3.20), and seb is shielded in the front cell (note 3.27). At
+       ff_hot the early phase lines still dip about 0.1 V below ground as
+       the OTAs leave the rails, and 2.025 V remains (note 3.28); the row
+       stands in signoff/pending.
      - the 10 MS/s staircase, which starts from a 1 us supply ramp with no
        initial condition: project rows powerup_stress and powerup_time at
        every corner
