@@ -27,12 +27,10 @@ Xtopn    topn   se     vcmi   vss    sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1
 * Beyond full scale the summing node is pushed below ground as hold begins,
 * while the output still slews from its reset level. Each diode from vcmi
 * holds it near vcmi - Vt and leaks nothing in range, where the node stays
-* within 0.2 V of vcmi. At 8 um the node of stage 5 still falls 0.33 V
-* below ground at tt. 32 um held it to 0.27 V but let the even early
-* phase line dip 0.11 V below ground at ff_hot, 2.01 V across the PMOS
-* that it gates, so the clamps stay at 8 um (design note 3.23).
-Xtopcp   vcmi   vcmi   topp   vss    sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xtopcn   vcmi   vcmi   topn   vss    sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* within 0.2 V of vcmi. At 8 um the node of stage 5 still fell 0.33 V
+* below ground at tt, hence 32 um (design note 3.23).
+Xtopcp   vcmi   vcmi   topp   vss    sky130_fd_pr__nfet_01v8 w=32    l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xtopcn   vcmi   vcmi   topn   vss    sky130_fd_pr__nfet_01v8 w=32    l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ---------------------------------------------------------------------------
 * Sampling switches

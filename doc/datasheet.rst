@@ -113,6 +113,39 @@ process, 1.7 V, −20 °C, passives high) and ff_hot (fast process, 1.9 V,
      - 25 Ω and 2 nH (references), 50 Ω (phases, input)
      -
 
+3.1 Absolute maximum ratings
+----------------------------
+
+Beyond the ratings below the 1.8 V devices of the converter may pass their
+1.95 V rating between terminals. The input range comes from the overrange
+stress run of the sign-off (section 4), which converts full scale, 2% over
+full scale and 0.60 V against 1.20 V single-ended, each sign, and judges
+every device of the six residue cells at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - Supply vdd to vss
+     -
+     - 1.9 V
+     - the highest supply simulated; the devices are rated to 1.95 V
+   * - Input vinp, vinn, each pin
+     - 0.60 V
+     - 1.20 V
+     - @ABSMAX_NOTE@
+   * - vrefp, vrefn
+     - 0.65 V
+     - 1.15 V
+     - the references are not simulated beyond their nominal values
+   * - Supply ramp from 0 V
+     - 1 µs
+     -
+     - @RAMP_NOTE@
+
 4. Electrical characteristics
 =============================
 
@@ -441,15 +474,50 @@ corner, the code chosen at 1.8 V and the current measured at 1.7 V and
 9. Start-up and speed change
 ============================
 
-The bias generator starts from a supply ramp within 1.82 µs at tt,
-2.11 µs at ss_cold and 1.64 µs at ff_hot (sign-off run of section 4,
-schematic). In the speed-toggle record of the whole converter at tt
-(runs/speed_toggle.md, transistors with the extracted front cells), every
-code is right from the third conversion after a change from 10 MS/s to
-1 MS/s and after a change back, so two conversions are discarded after a
-speed change. The stage-1 output common mode moves by up to 3.7 mV at
-1 MS/s and 5.0 mV at 10 MS/s between the last cycles of the record and
-finds no settled value within 2 mV.
+The converter starts from a supply ramp without any set state. In the
+10 MS/s staircase of the sign-off run the supply, the pins and the
+references rise from 0 V in 1 µs, the clocks start 10 ns later, and the
+first 24 conversions convert known levels. The table gives the time from
+the start of the ramp to the first conversion from which every code is
+right, and the largest voltage across any device of the six residue cells
+from t = 0 (transistors, front cells extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - First conversion from which every code is right
+     - @PT_SS@
+     - @PT_TT@
+     - @PT_FF@
+   * - Largest device voltage from t = 0 (rating 1.95 V)
+     - @PS_SS@
+     - @PS_TT@
+     - @PS_FF@ (open)
+   * - Bias generator start-up, within 5 % (schematic)
+     - @BS_SS@
+     - @BS_TT@
+     - @BS_FF@
+
+At ff_hot the early phase lines dip about 0.1 V below ground once, about
+1.1 µs after the clocks start, as the six OTAs leave the rails together,
+and the bootstrap devices that they gate see up to 2.025 V. This is open.
+
+A change of the speed pin switches the three-quarter output legs of the
+bias generator in drain and source, so no OTA reference current dips more
+than @SD_MAX@ below its new value at either change (speed_dip, schematic).
+In the 1 MS/s staircase at tt, whose pin falls after a 10 MS/s warm-up and
+rises again after the staircase, every code of the eight full-scale and
+near-threshold levels after the change back to 10 MS/s is right from the
+first conversion (@SR_TT@ conversions discarded). The speed toggle record
+of the whole converter at tt, ss_cold and ff_hot (runs/speed_toggle.md,
+made on an earlier tree without the output clamps) gives every code right
+from the third conversion at most after a change to 1 MS/s and from the
+second at most after a change back, so a user discards two conversions
+after a change.
 
 10. Front residue cell
 ======================

@@ -354,12 +354,14 @@ and its fix. Figures are from schematic simulations at the corner named.
    summing node holds it near vcmi - Vt and stays off in range. The node
    now stays 0.195 V below ground at ff_hot and 0.279 V at ss_cold, but
    0.345 V at tt, where the clamp's threshold is higher. With 16 um the
-   rear clamps gave 0.319 V at tt and with 32 um 0.272 V, but with 32 um
-   the clean-clone CI run of commit 8b29e18 read the even complement
-   early phase 0.114 V below ground at ff_hot in the overrange stress run,
-   and 2.014 V across the PMOS that it gates (Xf*ngh), where 8 um had
-   given 1.936 V. The rear clamps stay at 8 um, and the rail row stays
-   open at tt (0.33 V, signoff/pending).
+   rear clamps gave 0.319 V at tt and with 32 um 0.272 V. With 32 um the
+   clean-clone CI run of commit 8b29e18 read the even complement early
+   phase 0.114 V below ground at ff_hot in the overrange stress run, and
+   2.014 V across the PMOS that it gates (Xf*ngh), where a run with 8 um
+   had given 1.936 V. With 8 um again, the CI run of commit 337a77b had a
+   model block run at ss_cold that did not finish within the bench's
+   30 minutes. The rear clamps are 32 um wide, and the stress row stays
+   open at ff_hot (signoff/pending).
 
 3.24 Kick on ng from skewed phases
    seb rises up to 0.2 ns before se falls, so the shorted Xf*ngc cancels

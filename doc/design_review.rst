@@ -365,7 +365,10 @@ of the README.
      - serious
      - Output clamps on each MDAC output and summing-node clamps (design
        notes 3.22 and 3.23). The flip switch's on-resistance at ss_cold is
-       0.242 kohm against 1 kohm.
+       0.241 kohm against 1 kohm. Under a 20% overrange the even
+       complement early phase still dips 0.11 V below ground at ff_hot and
+       the bootstrap PMOS that it gates sees 2.014 V, which leaves the
+       stress row open there (signoff/pending, design note 3.23).
      - project row stress over every device of the six residue cells at
        full scale, 2% over and 0.60/1.20 V, every corner; the absolute
        maximum ratings of the datasheet; runs/switch_sweep.md
@@ -401,7 +404,8 @@ of the README.
      - serious
      - Starved delay stages into MOS capacitors in the comparator and the
        clock generator, holding devices on the floating stack nodes
-       (design notes 2.6 to 2.9).
+       (design notes 2.6 to 2.9). The comparator, decoder and clock
+       generator nodes stay within 0.27 V of the rails at every corner.
      - project row rail over every node of the six stages, the flash and
        the clock generator, every corner
 

@@ -22,41 +22,46 @@ simulates.
 ## 1. Results
 
 The figures below come from the sign-off run of the clean-clone CI of
-commit eb812ac (`bash .ci/run` in a fresh clone with an empty HOME and a
-copy of the shared documents beside it, 8 cores, started 2026-12-21 20:50
-UTC), read from its run folders and its report. Both configurations ended
-with SIGNOFF PASS, and .ci/run ended with 176 passed, 0 failed. The three
-clean-clone runs before it, of commits 4043eb3, 8a55163 and 831b50d, gave
-the same values.csv, figure for figure. Stages 1
-and 2 of every converter bench simulate the extracted netlist of the drawn
-front residue cell, with the fingers of each transistor merged (section
-1.1). The rear stages, the flash, the bias generator, the ladder and the
-clock generator are simulated from their schematics with estimated wire
-loads. The model rows come from the real-number model, whose parameters
-come from block runs of those same netlists at the corner and mismatch
-sample of the run (section 1.3). The table gives the worst value at each
-corner, over three mismatch samples for the model rows, ten samples at
-1.7 V and 1.9 V for the bias rows and 30 samples for the comparator offset.
+commit @COMMIT@ (`bash .ci/run` in a fresh clone with an empty HOME and a
+copy of the shared documents beside it, 8 cores, started @START@ UTC),
+read from its run folders and its report. It ended with @VERDICT@, and
+.ci/run with @COUNTS@. Stages 1 and 2 of every converter bench simulate
+the extracted netlist of the drawn front residue cell, with the fingers of
+each transistor merged (section 1.1). The rear stages, the flash, the bias
+generator, the ladder and the clock generator are simulated from their
+schematics with estimated wire loads. The model rows come from the
+real-number model, whose parameters come from block runs of those same
+netlists at the corner and mismatch sample of the run (section 1.3). The
+table gives the worst value at each corner, over three mismatch samples for
+the model rows, ten samples at 1.7 V and 1.9 V for the bias rows and 30
+samples for the comparator offset.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Staircase error, 10 MS/s (transistors) | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB |
-| Staircase error, 1 MS/s (transistors) | 1 LSB | 0.000 LSB | | |
-| Model against transistor codes, 10 MS/s staircase | 1 LSB | 0 | 0 | 0 |
-| DNL by sine histogram, 3 samples (model) | 0.6 LSB | 0.132 LSB | 0.132 LSB | 0.124 LSB |
-| Missing codes, 3 samples (model) | 0 | 0 | 0 | 0 |
-| SNDR, 3 samples, stretch (model, noise from .noise) | 47 dB | 49.16 dB | 49.18 dB | 49.11 dB |
-| Power, 10 MS/s (transistors) | 12 mW | 3.17 mW | | |
-| Power, 1 MS/s (transistors) | 1.8 mW | 0.74 mW | | |
-| Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 68.3 dB | 68.6 dB | 65.7 dB |
-| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 66.3 dB | 65.6 dB | 66.2 dB |
-| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 87.3 deg | 97.4 deg | 83.4 deg |
-| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | 86.8 deg | 89.8 deg | 85.7 deg |
-| Stage-1 residue error 40 ns into hold (extracted) | 4 mV | 0.78 mV | 0.83 mV | 1.05 mV |
-| Bias start-up (schematic) | 10 us (2 us at tt) | 1.82 us | 2.11 us | 1.64 us |
-| Bias error after trim, 27 C (schematic), all corners | 5% | -3.12 to 2.17% over 60 samples | | |
-| Device stress, front cell (extracted) and rear MDAC (project row) | 1.95 V | 1.889 V | 1.768 V | 1.926 V |
-| Comparator trip-point error with ladder, 30 samples (project row, schematic) | 62.5 mV | 22.2 mV (worst of 90) | | |
+| Staircase error, 10 MS/s (transistors) | 1 LSB | @E10_TT@ | @E10_SS@ | @E10_FF@ |
+| Staircase error, 1 MS/s (transistors) | 1 LSB | @E1_TT@ | | |
+| Model against transistor codes, 10 MS/s staircase | 1 LSB | @AG_TT@ | @AG_SS@ | @AG_FF@ |
+| DNL by sine histogram, 3 samples (model) | 0.6 LSB | @DNL_TT@ | @DNL_SS@ | @DNL_FF@ |
+| Missing codes, 3 samples (model) | 0 | @MC_TT@ | @MC_SS@ | @MC_FF@ |
+| SNDR, 3 samples, stretch (model, noise from .noise) | 47 dB | @SNDR_TT@ | @SNDR_SS@ | @SNDR_FF@ |
+| Power, 10 MS/s (transistors) | 12 mW | @P10@ | | |
+| Power, 1 MS/s (transistors) | 1.8 mW | @P1@ | | |
+| Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | @G10_TT@ | @G10_SS@ | @G10_FF@ |
+| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | @G1_TT@ | @G1_SS@ | @G1_FF@ |
+| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | @PM10_TT@ | @PM10_SS@ | @PM10_FF@ |
+| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | @PM1_TT@ | @PM1_SS@ | @PM1_FF@ |
+| Stage-1 residue error 40 ns into hold (extracted) | 4 mV | @RS_TT@ | @RS_SS@ | @RS_FF@ |
+| Bias start-up (schematic) | 10 us (2 us at tt) | @BS_TT@ | @BS_SS@ | @BS_FF@ |
+| Bias error after trim, 27 C (schematic), all corners | 5% | @TRIM@ | | |
+| Comparator trip-point error with ladder, 30 samples, input common mode at VCM and VCM +- 15 mV (project row, schematic) | 62.5 mV | @CO_TT@ | @CO_SS@ | @CO_FF@ |
+| Device stress, six residue cells, full scale to 0.60/1.20 V single-ended (project row) | 1.95 V | @ST_TT@ | @ST_SS@ | @ST_FF@ |
+| Device stress from a 1 us supply ramp, no initial condition (project row, open) | 1.95 V | @PS_TT@ | @PS_SS@ | @PS_FF@ |
+| Time from the ramp to the first of all right codes (project row) | 5 us | @PT_TT@ | @PT_SS@ | @PT_FF@ |
+| Largest node excursion beyond a rail, bootstrapped nodes aside (project row, open at tt) | 0.3 V | @RL_TT@ | @RL_SS@ | @RL_FF@ |
+| Residue common mode against VCM as the next stage decides, 10 MS/s (project row) | 15 mV | @CM10_TT@ | @CM10_SS@ | @CM10_FF@ |
+| Residue common mode, 1 MS/s (project row) | 15 mV | @CM1_TT@ | | |
+| OTA reference dip at a speed change (project row, schematic) | 5% | @SD_TT@ | @SD_SS@ | @SD_FF@ |
+| Conversions after the change back to 10 MS/s until every code is right (project row) | 3 | @SR_TT@ | | |
 | Logic testbench failures (RTL) | 0 | 0 | | |
 | Output bits unknown after reset (RTL, Icarus) | 0 | 0 | | |
 | Setup and hold slack, slow and fast corners, 5% derate (routed logic) | 0 ns | 8.389 ns and 0.145 ns | | |
@@ -64,13 +69,35 @@ corner, over three mismatch samples for the model rows, ten samples at
 
 Every staircase code at every corner and at both rates lies on its ideal
 code, from 0 to 255, and the model gives the same 64 codes at every corner.
-The stage-1 output common-mode error at the first level is 59 mV at tt,
-50 mV at ss_cold and 76 mV at ff_hot. The datasheet, `doc/datasheet.rst`,
-gives these figures with their minimum and maximum and the model's
-parameters, and its curves are PNG files in `doc/` made by `make plots`
-(section 2). The open items are in `signoff/pending` and in section 5.
+Two project rows are open and stand in `signoff/pending` with their three
+recorded attempts: the device stress from power-up at ff_hot, where the
+early phase lines dip about 0.1 V below ground as the six OTAs leave the
+rails and the bootstrap's PMOS devices that they gate see vdd plus the dip
+(design note 3.28), and the rail excursion at tt, where the summing node of
+stage 5 falls 0.33 V below ground under a 20% overrange (note 3.23). The
+datasheet, `doc/datasheet.rst`, gives these figures with their minimum and
+maximum and the model's parameters, and its curves are PNG files in `doc/`
+made by `make plots` (section 2). The open items are in `signoff/pending`
+and in section 5.
 
-### 1.1 Front residue cell
+### 1.1 Safe operation
+
+Each bench below starts from the state that a chip starts in, or drives
+what a column converter sees, and prints a project row.
+
+| Case | Bench | What it does |
+|---|---|---|
+| power-up | staircase_10msps | supply, pins and references ramp from 0 V in 1 us with no initial condition, clocks from 1.01 us; 24 warm-up conversions of known levels, then the 64 levels; every device of the six residue cells judged from t = 0 (powerup_stress_v), and the time to the first conversion from which every code is right (powerup_us) |
+| overrange | stress | full scale, 2% over full scale and 0.60 against 1.20 V single-ended, each sign, one conversion each and alternating; every device of the six residue cells (stress_v) and every node of the six stages, the flash and the clock generator (rail_v) |
+| speed change | speed_dip, staircase_1msps | the bias generator across both speed edges (speed_dip_pct); the 1 MS/s staircase warms up at 10 MS/s, changes to 1 MS/s, converts four conversions of level 0 and its 64 levels, and ends with a change back to 10 MS/s and eight full-scale and near-threshold levels (speed_recovery) |
+| common mode | both staircases | every residue's common mode against tap 4 as the next stage decides, over all levels (cm_error_mv) |
+
+The stress bench, the settling bench and the model's block runs start the
+CMFB control nodes near their running level with .ic to save warm-up time,
+and say so in their decks; the power-up itself is judged by the 10 MS/s
+staircase alone.
+
+### 1.2 Front residue cell
 
 The front OTA and MDAC are drawn as one cell by the Magic script
 `layout/lumpa_residue_front.tcl` from the kit's device generators. Its own
@@ -78,23 +105,24 @@ configuration, `signoff/lumpa_residue_front.toml`, checks DRC (KLayout and
 Magic), LVS and extraction, and holds the residue settling of the cell
 alone, driven by bench clocks, at its own three corners. Its planted fault
 (a missing via row in the capacitor array) is caught by LVS. Its whole
-sign-off in the clean-clone CI run of section 1 ended with SIGNOFF PASS,
-and the figures of the table below come from that run (size and the
-residue error of the cell alone) or from the earlier clean-clone run of
-commit 93942d6 (transistors and wiring, from the same layout script). Its extraction
-check matches the merged netlist to the schematic, device by device.
+sign-off in the clean-clone CI run of section 1 ended with @FRONT_VERDICT@,
+and the figures of the table below come from that run and its extraction.
+Its extraction check matches the merged netlist to the schematic, device
+by device, with mult equal to m on every merged line, so that a merged
+device carries the mismatch of all its fingers.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 624.3 by 96.9 um, 60,520 um2 by the sign-off's count | layout |
+| Size | @FRONT_SIZE@ by the sign-off's count | layout |
 | Unbalanced coupling, output or feedback terminal to a summing node | no coupling element in the extracted netlist | extracted layout |
-| Transistors | 259 transistor lines in Magic's netlist, dummies included, which `make extracted` merges into 85 device lines with m = fingers | extracted layout |
-| Wiring capacitance | 3,711 fF in the merged netlist | extracted layout |
-| Residue error of the cell alone, 40 ns into hold | 0.83 to 1.08 mV over the three corners | extracted layout |
+| Coupling of a clock into the CMFB control node or its capacitor plates | he and se within 0.2 fF of each other on each | extracted layout |
+| Residue error of the cell alone, 40 ns into hold | @FRONT_RS@ over the three corners | extracted layout |
 
 Every capacitor is built from one 125 fF unit, eight units in a
 common-centroid array inside a ring of 16 dummy units, and the input pair
-is split into an ABBA pattern between dummies. A picture of the layout is
+is split into an ABBA pattern between dummies. The CMFB control node, the
+control-side plates of its capacitors and seb lie on tracks between vss
+shields (design notes 3.19 and 3.27). A picture of the layout is
 `doc/lumpa_residue_front.png`, made by `make layout-png`.
 
 ### 1.3 Real-number model
@@ -118,12 +146,13 @@ clipped peaks of the first would read as distortion. The 10 MS/s staircase
 bench (`benches/staircase_10msps.tcl`) makes the same block runs without
 noise and runs the model on its own 64 levels for `code_diff_lsb`.
 
-The planted circuit fault `tests/faults/front_cf_open.patch` leaves one
-p-side Cf unit of the front cell unconnected, in the schematic and the
-layout script alike, so that LVS still passes and only the model sees it.
-Each of its nine model runs clips and takes about 6 CPU minutes, more than
-CI's budget leaves, so its `[[fault]]` entry runs at a release only. The
-same check was run outside CI at tt and ss_cold (`runs/model_fault.md`).
+The planted circuit fault `tests/faults/front_dac_ref.patch` ties the NMOS
+half of one +VREF switch of the front cell to vrefn, in the schematic and
+the layout script alike, so that LVS still passes and only the model sees
+it. Its faulted runs take as long as clean ones, so its `[[fault]]` entry
+runs in CI against model_missing_codes. It replaced a fault that left one
+Cf unit unconnected, whose clipping runs took about 6 CPU minutes each and
+ran at a release only (`runs/model_fault.md` records that fault).
 
 ### 1.4 Correction logic
 
@@ -142,28 +171,30 @@ the routed design at the slow and fast Liberty corners with a 5% derate
 period short, the forbidden state passed through) are caught by the
 testbench in every CI run.
 
-### 1.2 Records outside CI
+### 1.5 Records outside CI
 
 The runs below are recorded in `runs/`, each with its command, date and
 commit.
 
 | Record | What was run | Result |
 |---|---|---|
-| `runs/crossings.md` | the shortest bench of each block at the crossings of the corner ranges (extracted front cells, schematic elsewhere) | every row met at every crossing but the typical start-up goal, a stretch row judged there outside tt (2.004 us at ss_cold_low against 2); the 10 MS/s phase margin at ff_hot_low is 60.6 deg against 60 (section 5) |
-| `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic) | every switch within its budget, sampling gates 4.82 and 9.62 kohm against 5 and 10 |
-| `runs/speed_toggle.md` | one speed toggle of the whole converter at tt (extracted front cells, schematic elsewhere) | every code right from the third conversion after each change; the common mode meets no 2 mV settled state (section 5) |
-| `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic) | mirror ratio sigma 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% |
-| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step, and the cost trials of the steps | every code ideal and the same as with the CI step: 10 MS/s (1 ns in CI) at tt on the final tree and at every corner on the tree with 240 fF flash loads, 1 MS/s at tt on that tree; the 1 MS/s deck runs at 20 ns, which gave the same codes as 10 ns at every corner (section 6 of the record) |
-| `runs/model_fault.md` | the planted front-cell fault against the model rows, three samples at tt and at ss_cold | every run that gave a figure misses model_missing_codes (24, 25 and 25 codes at tt, 22 at ss_cold); two ss_cold runs gave none, one past its time limit; ff_hot not run |
-
+| `runs/speed_toggle.md` | the whole converter at 10, 1 and 10 MS/s at tt, ss_cold and ff_hot, converting the eight full-scale and near-threshold levels (extracted front cells, schematic elsewhere), on commit 3b72764, before the output clamps, the larger CMFB capacitors and the replica change | every code right from the third conversion (tt) or second (ss_cold, ff_hot) after the change to 1 MS/s and from the first or second after the change back; the common mode finds no 2 mV settled state at any corner |
+| `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic), on commit 8b29e18 | every switch within its budget: flip 0.241 kohm against 1, sampling gates 4.82 and 9.62 kohm against 5 and 10, DAC 0.505 kohm |
+| `runs/trim_mirror_mult.md` | bias_trim with 30 mismatch samples at each corner, before and after mult on the bias cell's unit lines and the speed switches (schematic) | ib1/imon sigma 0.36 to 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% before and 3.36% after |
+| `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic), before the changes above | mirror ratio sigma 0.44% at every corner |
+| `runs/crossings.md` | the shortest bench of each block at the crossings of the corner ranges, on an earlier tree (extracted front cells, schematic elsewhere) | every row met at every crossing but the typical start-up goal (2.004 us at ss_cold_low against 2); not repeated on this tree (section 5) |
+| `runs/step_check.md` | staircases with a 0.2 ns maximum step against the CI step, and the cost trials of the steps | every code ideal and the same as with the CI step on earlier trees; not repeated on this tree |
+| `runs/model_fault.md` | the former front-cell fault (one Cf unit unconnected) against the model rows, at tt and ss_cold | every run that gave a figure missed model_missing_codes |
 
 ## 2. Use
 
 Two commands do all the set-up on a fresh machine of this project's image.
 The first runs the main job, the typical 10 MS/s staircase through the whole
-converter with the model on the same levels, and prints its 64 codes, its
-error and the model's difference. The second runs the Tcl tests and the
-sign-off of every configuration in `signoff/`.
+converter from power-up with the model on the same levels, and prints its
+64 codes, its error, the power-up figures and the model's difference; while
+it runs (about 15 minutes) it prints its step and the simulated time every
+30 s. The second runs the Tcl tests and the sign-off of every
+configuration in `signoff/`.
 
     make sim
     make check
@@ -255,27 +286,27 @@ a co-simulated block otherwise runs with trtol = 1.
 ## 5. Open points
 
 Beyond the items of `signoff/pending` (the OTA's hold-phase noise in the
-model), the following are open.
+model, the device stress from power-up at ff_hot and the rail excursion at
+tt), the following are open.
 
-- The per-run cost aim of 20 CPU minutes was met in the final clean-clone
-  run but missed by the 10 MS/s staircases in the three before, on a
-  slower host (section 4).
-- The model fault runs at a release only (section 1.3).
+- The speed toggle record (`runs/speed_toggle.md`) was made on commit
+  3b72764, with the repaired bias but before the output clamps, the larger
+  CMFB capacitors and the wider CMFB replicas, and not repeated on the
+  final tree. The 1 MS/s staircase of every CI run gives the recovery
+  after the change back to 10 MS/s at tt on the final tree.
+- The speed toggle's stage-1 output common mode finds no 2 mV settled
+  band within its cycles at any corner (design note 4.19).
+- The front decoder outputs couple to each other and to the late phases
+  in the drawn front cell (up to 49 fF between two of them) and pass the
+  rails by up to 0.27 V at ff_hot, inside the rail row's 0.3 V.
 - The flash comparators' kickback still pulls the positive side of the
-  last residue about 21 mV down at ss_cold, which leaves 28 mV between it
-  and tap 6 for a residue of 0.70 VREF (design note 2.5). The staircases run
-  without mismatch and the comparator offset row covers stage 1 only, so
-  the flash decision under mismatch has not been simulated in transistors.
-  The model's threshold runs do include the flash comparators' mismatch.
-- At the ff_hot_low crossing the hold-loop phase margin at 10 MS/s is
-  60.6 degrees against the 60 of its row (`runs/crossings.md`).
-- The 1 MS/s staircase with a 0.2 ns step was run on the tree whose flash
-  inputs carried 240 fF, and not repeated on the final tree.
-- The speed toggle gives every code right from the third conversion after
-  each change, but its stage-1 output common mode finds no 2 mV settled
-  band within 20 conversions (`runs/speed_toggle.md`, design note 4.19).
-- The switch on-resistance sweep was made on the schematic before the front
-  cell was drawn (`runs/switch_sweep.md`), and the switches have not
-  changed since.
-- The crossings record was made with the settling bench's former twenty
-  warm-up periods.
+  last residue about 21 mV down at ss_cold (design note 2.5). The
+  staircases run without mismatch and the comparator offset row covers
+  stage 1 only, so the flash decision under mismatch has not been
+  simulated in transistors. The model's threshold runs do include the
+  flash comparators' mismatch.
+- The crossings and the step checks were not repeated on this tree; at the
+  ff_hot_low crossing of an earlier tree the hold-loop phase margin at
+  10 MS/s was 60.6 degrees against 60 (`runs/crossings.md`).
+- The per-run cost aim of 20 CPU minutes is missed by the 10 MS/s
+  staircases, which now also carry the power-up (section 4).
