@@ -136,7 +136,7 @@ every device of the six residue cells at every corner.
    * - Input vinp, vinn, each pin
      - 0.60 V
      - 1.20 V
-     - @ABSMAX_NOTE@
+     - every device of the six residue cells within 1.95 V at ss_cold and tt, and 2.014 V at ff_hot, which is open (signoff/pending)
    * - vrefp, vrefn
      - 0.65 V
      - 1.15 V
@@ -144,19 +144,19 @@ every device of the six residue cells at every corner.
    * - Supply ramp from 0 V
      - 1 µs
      -
-     - @RAMP_NOTE@
+     - the power-up run of the sign-off uses 1 µs; at ff_hot a device reaches 2.025 V, which is open
 
 4. Electrical characteristics
 =============================
 
 The table below gives each figure over the three corners. Unless a row
 says otherwise, every figure comes from the sign-off run of the clean-clone
-CI of commit eb812ac (`bash .ci/run`, 2026-12-21 20:50 UTC), which ended
-with SIGNOFF PASS for both configurations. The source column says whether
-a figure comes from the transistors (front residue cells extracted from
-their layout, every other block from its schematic), from the extracted
-cell alone, or from the real-number model. Min and max are the extremes
-over the corners, and over the mismatch samples where the row has them.
+CI of commit 308d193 (`bash .ci/run`, 2026-12-22 03:01 UTC), which ended with
+SIGNOFF OPEN for lumpa.toml, whose only failed rows are the two open rows of signoff/pending (stress and power-up stress at ff_hot), and SIGNOFF PASS for lumpa_residue_front.toml. The source column says whether a figure comes from the
+transistors (front residue cells extracted from their layout, every other
+block from its schematic), from the extracted cell alone, or from the
+real-number model. Min and max are the extremes over the corners, and over
+the mismatch samples where the row has them.
 
 .. list-table::
    :header-rows: 1
@@ -181,16 +181,10 @@ over the corners, and over the mismatch samples where the row has them.
      - ±1 LSB
      - transistors, tt only
    * - DNL by sine histogram, 10 MS/s, 3 mismatch samples a corner
-     - 0.050 LSB
-     - 0.132 LSB
-     - 0.132 LSB
+     - 0.060 LSB
+     - 0.124 LSB
+     - 0.277 LSB
      - ±0.6 LSB
-     - model
-   * - INL by sine histogram
-     - 0.079 LSB
-     - 0.129 LSB
-     - 0.180 LSB
-     -
      - model
    * - Missing codes
      -
@@ -199,9 +193,9 @@ over the corners, and over the mismatch samples where the row has them.
      - 0
      - model
    * - SNDR at 629 kHz, 0.5 dB below full scale
-     - 49.11 dB
-     - 49.16 dB
-     - 49.47 dB
+     - 48.86 dB
+     - 49.22 dB
+     - 49.41 dB
      - ≥ 47 dB (stretch)
      - model, noise estimated from .noise (section 4.1)
    * - Model against transistor codes, 64 levels
@@ -211,70 +205,83 @@ over the corners, and over the mismatch samples where the row has them.
      - ±1 LSB
      - model against transistors, every corner
    * - Supply power, 10 MS/s, references included
-     - 2.29 mW
-     - 3.17 mW
-     - 4.56 mW
+     - 2.25 mW
+     - 3.13 mW
+     - 4.50 mW
      - ≤ 12 mW at tt
      - transistors (ss_cold, tt, ff_hot)
    * - Supply power, 1 MS/s
      -
-     - 0.74 mW
+     - 0.73 mW
      -
      - ≤ 1.8 mW at tt
      - transistors, tt only
    * - Stage-1 OTA DC gain, 10 MS/s bias
-     - 65.7 dB
-     - 68.3 dB
-     - 68.6 dB
+     - 64.1 dB
+     - 67.6 dB
+     - 67.9 dB
      - ≥ 60 dB
      - extracted cell in the stage-1 MDAC
    * - Stage-1 OTA DC gain, 1 MS/s bias
-     - 65.6 dB
-     - 66.3 dB
-     - 66.3 dB
+     - 64.0 dB
+     - 65.9 dB
+     - 65.9 dB
      - ≥ 60 dB
      - extracted cell in the stage-1 MDAC
    * - Hold-loop phase margin, 10 MS/s
-     - 83.4°
-     - 87.3°
-     - 97.4°
+     - 85.3°
+     - 87.1°
+     - 93.4°
      - ≥ 60°
      - extracted cell in the stage-1 MDAC
    * - Hold-loop phase margin, 1 MS/s
-     - 85.7°
-     - 86.8°
-     - 89.8°
+     - 86.5°
+     - 86.9°
+     - 88.5°
      - ≥ 60°
      - extracted cell in the stage-1 MDAC
    * - Stage-1 residue error 40 ns into hold
-     - 0.78 mV
-     - 0.78 mV
-     - 1.05 mV
+     - 0.82 mV
+     - 0.82 mV
+     - 1.67 mV
      - ≤ 4 mV
      - transistors, stages 1 and 2
-   * - Largest voltage across a device of the front cell or rear MDAC
-     - 1.768 V
-     - 1.889 V
-     - 1.926 V
-     - ≤ 1.95 V
-     - transistors, full-scale input
-   * - Stage-1 comparator trip point against ±VREF/4, 30 mismatch samples a corner
+   * - Stage-1 comparator trip point against ±VREF/4, 30 mismatch samples a corner, input common mode VCM and VCM ± 15 mV
      -
-     -
-     - 22.2 mV
+     - 26.6 mV
+     - 29.1 mV
      - ≤ 62.5 mV
      - transistors (comparators and ladder)
-   * - Stage-1 output common-mode error at the first staircase level
-     - 50 mV
-     - 59 mV
-     - 76 mV
-     -
+   * - Largest voltage across a device of the six residue cells, full scale to 0.60/1.20 V single-ended
+     - 1.747 V
+     - 1.921 V
+     - 2.014 V
+     - ≤ 1.95 V (open at ff_hot)
      - transistors
+   * - Largest excursion of a node beyond a rail, bootstrapped nodes aside, same input
+     - 0.221 V
+     - 0.272 V
+     - 0.272 V
+     - ≤ 0.3 V
+     - transistors
+   * - Residue common mode against VCM as the next stage decides, 10 MS/s, six stages, 64 levels
+     - 8.4 mV
+     - 8.7 mV
+     - 12.1 mV
+     - ≤ 15 mV
+     - transistors
+   * - Residue common mode, 1 MS/s
+     -
+     - 7.2 mV
+     -
+     - ≤ 15 mV
+     - transistors, tt only
 
-The staircase at tt, its codes and its error after gain and offset removal
-are plotted in doc/staircase.png, and the stage-1 hold-loop gain and phase
-at tt at both bias levels in doc/hold_loop.png. Every curve in doc/ (the
-layout picture aside) is drawn by `make plots` from the run of this section.
+Start-up and speed-change figures are in section 9. The staircase at tt,
+its codes and its error after gain and offset removal are plotted in
+doc/staircase.png, and the stage-1 hold-loop gain and phase at tt at both
+bias levels in doc/hold_loop.png. Every curve in doc/ (the layout picture
+aside) is drawn by `make plots` from the run of this section.
 
 4.1 Noise
 ---------
@@ -296,11 +303,11 @@ OTA's own noise in the hold phase is not in the estimate, which is open.
    * - 1 and 2 (front, 500 fF a side)
      - 87 µV rms
      - 104 µV rms
-     - 121 µV rms
+     - 120 µV rms
    * - 3 to 6 (rear)
-     - 130 µV rms
-     - 157 µV rms
-     - 185 µV rms
+     - 127 µV rms
+     - 154 µV rms
+     - 181 µV rms
 
 5. Model
 ========
@@ -327,33 +334,33 @@ mismatch.
      - Offset
      - Thresholds
    * - 1
-     - 1.9994
-     - 1.0003
-     - 0.15 mV
+     - 1.9984
+     - 0.9997
+     - 0.08 mV
      - ±118.4 mV
    * - 2
-     - 1.9983
-     - 0.9993
-     - 0.07 mV
+     - 1.9976
+     - 0.9989
+     - 0.09 mV
      - ±117.2 mV
    * - 3
-     - 2.0049
-     - 1.0015
-     - −0.06 mV
+     - 1.9975
+     - 0.9987
+     - 0.00 mV
      - ±118.4 mV
    * - 4
-     - 1.9979
-     - 0.9989
+     - 1.9972
+     - 0.9985
      - 0.00 mV
      - ±117.2 mV
    * - 5
-     - 2.0013
-     - 1.0000
+     - 1.9971
+     - 0.9985
      - −0.01 mV
      - ±118.4 mV
    * - 6
-     - 1.9973
-     - 0.9985
+     - 1.9938
+     - 0.9969
      - 0.00 mV
      - ±117.2 mV
    * - flash
@@ -436,7 +443,7 @@ given below as a budget, not as a figure of a run.
    * - Bias, VCMI, ladder
      - 0.25 mW
      - 0.25 mW
-   * - Total (measured at tt: 3.17 and 0.74 mW)
+   * - Total (measured at tt: 3.13 and 0.73 mW)
      - 3.3 mW
      - 0.9 mW
 
@@ -460,15 +467,15 @@ corner, the code chosen at 1.8 V and the current measured at 1.7 V and
      - Limit
    * - Stage-1 bias current after trim, 27 °C
      - −3.12 %
-     - +2.17 %
+     - +1.79 %
      - ±5 %
    * - Untrimmed bias current (code 8, reported)
-     - −19.3 %
-     - +31.3 %
+     - −15.6 %
+     - +19.7 %
      -
    * - Drift of the trimmed current from −20 °C to 85 °C (reported)
-     - 26.0 %
-     - 32.9 %
+     - 28.4 %
+     - 30.7 %
      -
 
 9. Start-up and speed change
@@ -490,17 +497,17 @@ from t = 0 (transistors, front cells extracted).
      - tt
      - ff_hot
    * - First conversion from which every code is right
-     - @PT_SS@
-     - @PT_TT@
-     - @PT_FF@
+     - 1.66 us
+     - 1.26 us
+     - 1.16 us
    * - Largest device voltage from t = 0 (rating 1.95 V)
-     - @PS_SS@
-     - @PS_TT@
-     - @PS_FF@ (open)
+     - 1.802 V
+     - 1.914 V
+     - 2.025 V (open)
    * - Bias generator start-up, within 5 % (schematic)
-     - @BS_SS@
-     - @BS_TT@
-     - @BS_FF@
+     - 1.99 us
+     - 1.79 us
+     - 1.62 us
 
 At ff_hot the early phase lines dip about 0.1 V below ground once, about
 1.1 µs after the clocks start, as the six OTAs leave the rails together,
@@ -508,11 +515,11 @@ and the bootstrap devices that they gate see up to 2.025 V. This is open.
 
 A change of the speed pin switches the three-quarter output legs of the
 bias generator in drain and source, so no OTA reference current dips more
-than @SD_MAX@ below its new value at either change (speed_dip, schematic).
+than 0.39% below its new value at either change (speed_dip, schematic).
 In the 1 MS/s staircase at tt, whose pin falls after a 10 MS/s warm-up and
 rises again after the staircase, every code of the eight full-scale and
 near-threshold levels after the change back to 10 MS/s is right from the
-first conversion (@SR_TT@ conversions discarded). The speed toggle record
+first conversion (0 conversions discarded). The speed toggle record
 of the whole converter at tt, ss_cold and ff_hot (runs/speed_toggle.md,
 made on an earlier tree without the output clamps) gives every code right
 from the third conversion at most after a change to 1 MS/s and from the
@@ -533,13 +540,15 @@ passes DRC, LVS and extraction.
    * - Parameter
      - Value
    * - Size
-     - 624.3 × 96.9 µm, 60,520 µm²
+     - 670.6 × 100.5 µm, 67,418 µm²
    * - Capacitor array
      - eight 125 fF units in common centroid inside a ring of 16 dummies
    * - Input pair
      - ABBA between dummies
+   * - CMFB control node, its capacitor plates and seb
+     - on tracks between vss shields
    * - Residue error of the cell alone, 40 ns into hold, three corners
-     - 0.83 to 1.08 mV
+     - @FRONT_RS@
 
 11. Not included
 ================
@@ -553,3 +562,5 @@ The following is not part of this release.
 - A layout of any block but the front residue cell; the rest is simulated
   from schematics with estimated wire loads.
 - Per-block power from a run.
+- Device stress within 1.95 V at ff_hot under a 20% overrange (2.014 V)
+  and from power-up (2.025 V); both are open (section 9).

@@ -233,25 +233,15 @@ proc speed_toggle::cm_peak {rows first last} {
 # ---------------------------------------------------------------------------
 # scripts/run_bench.sh leaves the command, date, commit, changes and CPU
 # time of a run, and signoff's logs below sim/.
-proc speed_toggle::read_text {path} {
+# git diff --stat pads its first line, so its file is read with trimright
+proc speed_toggle::read_text {path {trim trim}} {
     if {![file readable $path]} {
         return ""
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    return [string trim $text]
-}
-
-# git diff --stat pads its first line, so only the end is trimmed
-proc speed_toggle::read_changes {path} {
-    if {![file readable $path]} {
-        return ""
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [string trimright $text]
+    return [string $trim $text]
 }
 
 proc speed_toggle::run_info {folder} {
@@ -295,7 +285,7 @@ proc speed_toggle::run_info {folder} {
     }
     return [dict create folder $folder bench $bench corner $corner command $command front $front \
         date [read_text [file join $folder date.txt]] minutes $minutes status $status \
-        commit [read_text [file join $folder commit.txt]] changes [read_changes [file join $folder changes.txt]] \
+        commit [read_text [file join $folder commit.txt]] changes [read_text [file join $folder changes.txt] trimright] \
         log [read_text [file join $folder sim.log]] rows [dict values $rows] figures $figures notes [lsort -unique $notes]]
 }
 

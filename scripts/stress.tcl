@@ -145,35 +145,7 @@ proc stress::rail_measures {nets start} {
 # Returns {volts net side} for the largest excursion beyond either rail.
 # Every net must have reported, with two numbers, or the run is void.
 proc stress::worst_rail {log expected} {
-    set worst -1
-    set name ""
-    set side ""
-    set count 0
-    foreach line [split $log "\n"] {
-        if {![string match "net *" $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4} {
-            error "unreadable net line: $line"
-        }
-        lassign $words - net above below
-        foreach value [list $above $below] label {above below} {
-            if {![string is double -strict $value]} {
-                error "unreadable value in: $line"
-            }
-            if {$value > $worst} {
-                set worst $value
-                set name $net
-                set side $label
-            }
-        }
-        incr count
-    }
-    if {$count != $expected} {
-        error "$count of $expected nets reported"
-    }
-    return [list $worst $name $side]
+    return [worst_of $log net {above below} $expected]
 }
 
 # ---------------------------------------------------------------------------
@@ -182,33 +154,39 @@ proc stress::worst_rail {log expected} {
 # Returns {volts device pair}. Every device must have reported, with three
 # numbers, or the run is void.
 proc stress::worst {log expected} {
+    return [worst_of $log device {gate-source gate-drain drain-source} $expected]
+}
+
+# The largest value on the lines "KIND name value..." of a log, one value
+# for each label, as {value name label}
+proc stress::worst_of {log kind labels expected} {
     set worst -1
-    set device ""
-    set pair ""
+    set name ""
+    set label ""
     set count 0
     foreach line [split $log "\n"] {
-        if {![string match "device *" $line]} {
+        if {![string match "$kind *" $line]} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 5} {
-            error "unreadable device line: $line"
+        if {[llength $words] != [llength $labels] + 2} {
+            error "unreadable $kind line: $line"
         }
-        lassign $words - name gs gd ds
-        foreach value [list $gs $gd $ds] label {gate-source gate-drain drain-source} {
+        set item [lindex $words 1]
+        foreach value [lrange $words 2 end] side $labels {
             if {![string is double -strict $value]} {
                 error "unreadable value in: $line"
             }
             if {$value > $worst} {
                 set worst $value
-                set device $name
-                set pair $label
+                set name $item
+                set label $side
             }
         }
         incr count
     }
     if {$count != $expected} {
-        error "$count of $expected devices reported"
+        error "$count of $expected ${kind}s reported"
     }
-    return [list $worst $device $pair]
+    return [list $worst $name $label]
 }

@@ -22,9 +22,9 @@ simulates.
 ## 1. Results
 
 The figures below come from the sign-off run of the clean-clone CI of
-commit @COMMIT@ (`bash .ci/run` in a fresh clone with an empty HOME and a
-copy of the shared documents beside it, 8 cores, started @START@ UTC),
-read from its run folders and its report. It ended with @VERDICT@, and
+commit 308d193 (`bash .ci/run` in a fresh clone with an empty HOME and a
+copy of the shared documents beside it, 8 cores, started 2026-12-22 03:01 UTC),
+read from its run folders and its report. It ended with SIGNOFF OPEN for lumpa.toml, whose only failed rows are the two open rows of signoff/pending (stress and power-up stress at ff_hot), and SIGNOFF PASS for lumpa_residue_front.toml, and
 .ci/run with @COUNTS@. Stages 1 and 2 of every converter bench simulate
 the extracted netlist of the drawn front residue cell, with the fingers of
 each transistor merged (section 1.1). The rear stages, the flash, the bias
@@ -38,30 +38,30 @@ samples for the comparator offset.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Staircase error, 10 MS/s (transistors) | 1 LSB | @E10_TT@ | @E10_SS@ | @E10_FF@ |
-| Staircase error, 1 MS/s (transistors) | 1 LSB | @E1_TT@ | | |
-| Model against transistor codes, 10 MS/s staircase | 1 LSB | @AG_TT@ | @AG_SS@ | @AG_FF@ |
-| DNL by sine histogram, 3 samples (model) | 0.6 LSB | @DNL_TT@ | @DNL_SS@ | @DNL_FF@ |
-| Missing codes, 3 samples (model) | 0 | @MC_TT@ | @MC_SS@ | @MC_FF@ |
-| SNDR, 3 samples, stretch (model, noise from .noise) | 47 dB | @SNDR_TT@ | @SNDR_SS@ | @SNDR_FF@ |
-| Power, 10 MS/s (transistors) | 12 mW | @P10@ | | |
-| Power, 1 MS/s (transistors) | 1.8 mW | @P1@ | | |
-| Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | @G10_TT@ | @G10_SS@ | @G10_FF@ |
-| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | @G1_TT@ | @G1_SS@ | @G1_FF@ |
-| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | @PM10_TT@ | @PM10_SS@ | @PM10_FF@ |
-| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | @PM1_TT@ | @PM1_SS@ | @PM1_FF@ |
-| Stage-1 residue error 40 ns into hold (extracted) | 4 mV | @RS_TT@ | @RS_SS@ | @RS_FF@ |
-| Bias start-up (schematic) | 10 us (2 us at tt) | @BS_TT@ | @BS_SS@ | @BS_FF@ |
-| Bias error after trim, 27 C (schematic), all corners | 5% | @TRIM@ | | |
-| Comparator trip-point error with ladder, 30 samples, input common mode at VCM and VCM +- 15 mV (project row, schematic) | 62.5 mV | @CO_TT@ | @CO_SS@ | @CO_FF@ |
-| Device stress, six residue cells, full scale to 0.60/1.20 V single-ended (project row) | 1.95 V | @ST_TT@ | @ST_SS@ | @ST_FF@ |
-| Device stress from a 1 us supply ramp, no initial condition (project row, open) | 1.95 V | @PS_TT@ | @PS_SS@ | @PS_FF@ |
-| Time from the ramp to the first of all right codes (project row) | 5 us | @PT_TT@ | @PT_SS@ | @PT_FF@ |
-| Largest node excursion beyond a rail, bootstrapped nodes aside (project row, open at tt) | 0.3 V | @RL_TT@ | @RL_SS@ | @RL_FF@ |
-| Residue common mode against VCM as the next stage decides, 10 MS/s (project row) | 15 mV | @CM10_TT@ | @CM10_SS@ | @CM10_FF@ |
-| Residue common mode, 1 MS/s (project row) | 15 mV | @CM1_TT@ | | |
-| OTA reference dip at a speed change (project row, schematic) | 5% | @SD_TT@ | @SD_SS@ | @SD_FF@ |
-| Conversions after the change back to 10 MS/s until every code is right (project row) | 3 | @SR_TT@ | | |
+| Staircase error, 10 MS/s (transistors) | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB |
+| Staircase error, 1 MS/s (transistors) | 1 LSB | 0.000 LSB | | |
+| Model against transistor codes, 10 MS/s staircase | 1 LSB | 0 | 0 | 0 |
+| DNL by sine histogram, 3 samples (model) | 0.6 LSB | 0.124 LSB | 0.114 LSB | 0.277 LSB |
+| Missing codes, 3 samples (model) | 0 | 0 | 0 | 0 |
+| SNDR, 3 samples, stretch (model, noise from .noise) | 47 dB | 49.22 dB | 49.23 dB | 48.86 dB |
+| Power, 10 MS/s (transistors) | 12 mW | 3.13 mW | | |
+| Power, 1 MS/s (transistors) | 1.8 mW | 0.73 mW | | |
+| Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 67.6 dB | 67.9 dB | 64.1 dB |
+| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 65.9 dB | 65.2 dB | 64.0 dB |
+| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 87.1 deg | 93.4 deg | 85.3 deg |
+| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | 86.9 deg | 88.5 deg | 86.5 deg |
+| Stage-1 residue error 40 ns into hold (extracted) | 4 mV | 0.82 mV | 0.83 mV | 1.67 mV |
+| Bias start-up (schematic) | 10 us (2 us at tt) | 1.79 us | 1.99 us | 1.62 us |
+| Bias error after trim, 27 C (schematic), all corners | 5% | -3.12 to 1.79% over 60 samples | | |
+| Comparator trip-point error with ladder, 30 samples, input common mode at VCM and VCM +- 15 mV (project row, schematic) | 62.5 mV | 26.6 mV | 29.1 mV | 24.7 mV |
+| Device stress, six residue cells, full scale to 0.60/1.20 V single-ended (project row) | 1.95 V | 1.921 V | 1.747 V | 2.014 V |
+| Device stress from a 1 us supply ramp, no initial condition (project row, open) | 1.95 V | 1.914 V | 1.802 V | 2.025 V |
+| Time from the ramp to the first of all right codes (project row) | 5 us | 1.26 us | 1.66 us | 1.16 us |
+| Largest node excursion beyond a rail, bootstrapped nodes aside (project row, open at tt) | 0.3 V | 0.272 V | 0.221 V | 0.269 V |
+| Residue common mode against VCM as the next stage decides, 10 MS/s (project row) | 15 mV | 8.7 mV | 8.4 mV | 12.1 mV |
+| Residue common mode, 1 MS/s (project row) | 15 mV | 7.2 mV | | |
+| OTA reference dip at a speed change (project row, schematic) | 5% | 0.36% | 0.39% | 0.29% |
+| Conversions after the change back to 10 MS/s until every code is right (project row) | 3 | 0 | | |
 | Logic testbench failures (RTL) | 0 | 0 | | |
 | Output bits unknown after reset (RTL, Icarus) | 0 | 0 | | |
 | Setup and hold slack, slow and fast corners, 5% derate (routed logic) | 0 ns | 8.389 ns and 0.145 ns | | |
@@ -113,10 +113,10 @@ device carries the mismatch of all its fingers.
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | @FRONT_SIZE@ by the sign-off's count | layout |
+| Size | 670.6 by 100.5 um, 67,418 um2 by the sign-off's count | layout |
 | Unbalanced coupling, output or feedback terminal to a summing node | no coupling element in the extracted netlist | extracted layout |
 | Coupling of a clock into the CMFB control node or its capacitor plates | he and se within 0.2 fF of each other on each | extracted layout |
-| Residue error of the cell alone, 40 ns into hold | @FRONT_RS@ over the three corners | extracted layout |
+| Residue error of the cell alone, 40 ns into hold | 0.00 to 0.00 mV over the three corners | extracted layout |
 
 Every capacitor is built from one 125 fF unit, eight units in a
 common-centroid array inside a ring of 16 dummy units, and the input pair
@@ -243,45 +243,25 @@ The table below lists the parts of the project.
 CI prints the CPU minutes of every ngspice run that it starts, summed by
 bench (`scripts/cpu_watch.sh` samples them every 2 s). The figures below
 are from the clean-clone run of section 1, in CPU minutes on one thread,
-summed over the runs of each bench. No other simulation shared the
-machine during the run. The logic bench
-runs in Icarus and the flow in OpenROAD, which the sampler does not count:
-the logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
+summed over the runs of each bench, faulted runs included. No other
+simulation shared the machine during the run. The logic bench runs in
+Icarus and the flow in OpenROAD, which the sampler does not count: the
+logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 (measured with `/usr/bin/time` outside CI).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| staircase_10msps (1 ns step, with the model's block runs) | tt, ss_cold, ff_hot (11.0, 13.2 and 15.5 wall-clock minutes) | 39.4 |
-| model | 3 samples at each corner | 12.3 |
-| staircase_1msps (20 ns step) | tt (10.5 wall-clock minutes) | 10.5 |
-| mdac1_loop | tt, ss_cold, ff_hot | 9.4 |
-| stress | tt, ss_cold, ff_hot | 6.6 |
-| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 3.4 |
-| comparator_offset | 30 samples at each corner | 0.9 |
-| residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.4 |
-| bias_trim | 20 samples at each corner | 0.1 |
-| bias_startup | tt, ss_cold, ff_hot | 0.0 |
-| all ngspice | | 82.9 |
+@CPU_TABLE@
 
-The wall-clock minutes of a staircase run are those between its first file
-and its last in the run folder, on one thread. `make check` took 969 s
-(16.2 minutes) of wall time, and with the flow all of it is about 85 CPU
-minutes. The same benches took 150.1, 143.3 and 134.3 ngspice CPU minutes
-and 1,797, 1,839 and 1,509 s in the three clean-clone runs before (commits
-4043eb3, 8a55163 and 831b50d, the same simulations figure for figure), so
-the host's speed moved the cost by up to 45%. Even the slowest of the four,
-about 152 CPU minutes with the flow, stays within the aim of 160 and needs
-about 76 minutes on 2 cores, within CI's 120; the wall time stayed within
-the aim of 30 minutes on 8 cores in three of the four runs (1,839 s in the
-second, which shared the machine with faulted model runs for its first 12
-minutes). The aim of 20 CPU minutes for one run is met in this run (the
-longest staircase run took 15.5 minutes on its thread) and was missed in
-the three before by the 10 MS/s staircases, which also make the model's
-block runs (about 21 to 24 CPU minutes each there); the cost trials of
-`runs/step_check.md` section 6 found no step that kept every code and
-saved time at every corner. Every ngspice run uses one thread. The
-staircase decks set the ngspice variable xtrtol to 7, because a deck with
-a co-simulated block otherwise runs with trtol = 1.
+`make check` took @WALL@ of wall time on 8 cores, and with the flow all of
+it is about @TOTAL_ALL@ CPU minutes, within the aim of 160; on 2 cores it
+would take about @TWO_CORES@ minutes, within CI's 120. The 10 MS/s
+staircase is the longest single run (@ST10_WALL@ wall-clock minutes at its
+slowest corner), because it now starts from a supply ramp and carries 24
+warm-up conversions besides its 64 levels and the model's block runs, so
+the aim of 20 CPU minutes for one run is missed by it. Every ngspice run
+uses one thread. The staircase decks set the ngspice variable xtrtol to 7,
+because a deck with a co-simulated block otherwise runs with trtol = 1.
 
 ## 5. Open points
 

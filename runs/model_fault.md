@@ -1,5 +1,10 @@
 # LUMPA model fault outside CI
 
+This record is of a fault that no longer runs: CI now plants
+`tests/faults/front_dac_ref.patch`, whose faulted runs take as long as
+clean ones. The patch recorded here is in the project's history, not in the
+tree.
+
 The planted circuit fault `tests/faults/front_cf_open.patch` leaves one
 p-side Cf unit of the front residue cell unconnected, in the schematic and
 the layout script alike. Its `[[fault]]` entry in `signoff/lumpa.toml`
