@@ -548,7 +548,7 @@ passes DRC, LVS and extraction.
    * - CMFB control node, its capacitor plates and seb
      - on tracks between vss shields
    * - Residue error of the cell alone, 40 ns into hold, three corners
-     - @FRONT_RS@
+     - 1.00 to 1.56 mV
 
 11. Not included
 ================

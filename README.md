@@ -25,7 +25,7 @@ The figures below come from the sign-off run of the clean-clone CI of
 commit 308d193 (`bash .ci/run` in a fresh clone with an empty HOME and a
 copy of the shared documents beside it, 8 cores, started 2026-12-22 03:01 UTC),
 read from its run folders and its report. It ended with SIGNOFF OPEN for lumpa.toml, whose only failed rows are the two open rows of signoff/pending (stress and power-up stress at ff_hot), and SIGNOFF PASS for lumpa_residue_front.toml, and
-.ci/run with @COUNTS@. Stages 1 and 2 of every converter bench simulate
+.ci/run with 229 passed, 0 failed. Stages 1 and 2 of every converter bench simulate
 the extracted netlist of the drawn front residue cell, with the fingers of
 each transistor merged (section 1.1). The rear stages, the flash, the bias
 generator, the ladder and the clock generator are simulated from their
@@ -105,7 +105,7 @@ configuration, `signoff/lumpa_residue_front.toml`, checks DRC (KLayout and
 Magic), LVS and extraction, and holds the residue settling of the cell
 alone, driven by bench clocks, at its own three corners. Its planted fault
 (a missing via row in the capacitor array) is caught by LVS. Its whole
-sign-off in the clean-clone CI run of section 1 ended with @FRONT_VERDICT@,
+sign-off in the clean-clone CI run of section 1 ended with SIGNOFF PASS,
 and the figures of the table below come from that run and its extraction.
 Its extraction check matches the merged netlist to the schematic, device
 by device, with mult equal to m on every merged line, so that a merged
@@ -116,7 +116,7 @@ device carries the mismatch of all its fingers.
 | Size | 670.6 by 100.5 um, 67,418 um2 by the sign-off's count | layout |
 | Unbalanced coupling, output or feedback terminal to a summing node | no coupling element in the extracted netlist | extracted layout |
 | Coupling of a clock into the CMFB control node or its capacitor plates | he and se within 0.2 fF of each other on each | extracted layout |
-| Residue error of the cell alone, 40 ns into hold | 0.00 to 0.00 mV over the three corners | extracted layout |
+| Residue error of the cell alone, 40 ns into hold | 1.00 to 1.56 mV over the three corners | extracted layout |
 
 Every capacitor is built from one 125 fF unit, eight units in a
 common-centroid array inside a ring of 16 dummy units, and the input pair
@@ -251,12 +251,24 @@ logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-@CPU_TABLE@
+| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs) | tt, ss_cold, ff_hot (26.9, 27.8 and 26.0 wall-clock minutes) | 79.7 |
+| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 49.1 |
+| stress (six stages, overrange levels, every node for the rails) | tt, ss_cold, ff_hot | 26.3 |
+| staircase_1msps (20 ns step, with the speed changes) | tt | 23.9 |
+| mdac1_loop | tt, ss_cold, ff_hot | 14.7 |
+| comparator_offset (three input common modes) | 30 samples at each corner | 8.1 |
+| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 6.0 |
+| residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.4 |
+| speed_dip | tt, ss_cold, ff_hot | 0.3 |
+| bias_trim | 20 samples at each corner | 0.1 |
+| bias_startup | tt, ss_cold, ff_hot | 0.1 |
+| all ngspice | | 208.6 |
 
-`make check` took @WALL@ of wall time on 8 cores, and with the flow all of
-it is about @TOTAL_ALL@ CPU minutes, within the aim of 160; on 2 cores it
-would take about @TWO_CORES@ minutes, within CI's 120. The 10 MS/s
-staircase is the longest single run (@ST10_WALL@ wall-clock minutes at its
+`make check` took 2,412 s (40.2 minutes) of wall time on 8 cores, and with
+the flow all of it is about 211 CPU minutes. Both miss their aims (30
+minutes and 160 CPU minutes), and on 2 cores the run would take about 106
+minutes, close to CI's limit of 120 (section 5). The 10 MS/s
+staircase is the longest single run (27.8 wall-clock minutes at its
 slowest corner), because it now starts from a supply ramp and carries 24
 warm-up conversions besides its 64 levels and the model's block runs, so
 the aim of 20 CPU minutes for one run is missed by it. Every ngspice run
@@ -288,5 +300,10 @@ tt), the following are open.
 - The crossings and the step checks were not repeated on this tree; at the
   ff_hot_low crossing of an earlier tree the hold-loop phase margin at
   10 MS/s was 60.6 degrees against 60 (`runs/crossings.md`).
-- The per-run cost aim of 20 CPU minutes is missed by the 10 MS/s
-  staircases, which now also carry the power-up (section 4).
+- CI misses its cost aims: 211 CPU minutes against 160 and 40.2 minutes
+  of wall time against 30 (section 4), and on 2 cores it would come close
+  to the 120-minute limit. The new checks ride on existing runs, but those
+  runs grew: the 10 MS/s staircase by its power-up, the stress bench by
+  six stages and every node, the model by the fault now in CI. The per-run
+  aim of 20 CPU minutes is missed by the 10 MS/s staircases (about 27
+  each) and the 1 MS/s staircase (24).
