@@ -27,7 +27,7 @@ copy of the shared documents beside it, 8 cores, started 2026-12-22 03:01 UTC),
 read from its run folders and its report. It ended with SIGNOFF OPEN for lumpa.toml, whose only failed rows are the two open rows of signoff/pending (stress and power-up stress at ff_hot), and SIGNOFF PASS for lumpa_residue_front.toml, and
 .ci/run with 229 passed, 0 failed. Stages 1 and 2 of every converter bench simulate
 the extracted netlist of the drawn front residue cell, with the fingers of
-each transistor merged (section 1.1). The rear stages, the flash, the bias
+each transistor merged (section 1.2). The rear stages, the flash, the bias
 generator, the ladder and the clock generator are simulated from their
 schematics with estimated wire loads. The model rows come from the
 real-number model, whose parameters come from block runs of those same
