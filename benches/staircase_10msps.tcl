@@ -46,10 +46,7 @@ foreach name {ramp warm_count period} {
 
 # Every device of the six residue cells is judged from t = 0, through the
 # power-up. The expanded listing names them as in the stress bench.
-set scopes {xcore.xs1.xres. xcore.xs2.xres.}
-foreach stage {3 4 5 6} {
-    lappend scopes xcore.xs$stage.xmdac. xcore.xs$stage.xota.
-}
+set scopes [stress::residue_scopes]
 set listing [bench::ngspice $workdir staircase_list [string map [list \
     {.include staircase.control} ".control\nlisting expand\nquit 0\n.endc"] $deck]]
 if {[catch {stress::devices $listing $scopes} devices]} {

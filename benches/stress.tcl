@@ -53,12 +53,8 @@ rinn inn_src vinn 50
 
 [bench::core_instance]"
 
-# every residue cell: the front cells of stages 1 and 2, the rear MDAC and
-# OTA of stages 3 to 6
-set scopes {xcore.xs1.xres. xcore.xs2.xres.}
-foreach stage {3 4 5 6} {
-    lappend scopes xcore.xs$stage.xmdac. xcore.xs$stage.xota.
-}
+# every residue cell
+set scopes [stress::residue_scopes]
 
 # every node of the six stages, the flash and the clock generator for the
 # rail excursion

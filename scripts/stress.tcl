@@ -48,6 +48,16 @@ proc stress::devices {listing scopes} {
     return $devices
 }
 
+# Scopes of the six residue cells in the core: the front cells of stages 1
+# and 2, the rear MDAC and OTA of stages 3 to 6
+proc stress::residue_scopes {} {
+    set scopes {xcore.xs1.xres. xcore.xs2.xres.}
+    foreach stage {3 4 5 6} {
+        lappend scopes xcore.xs$stage.xmdac. xcore.xs$stage.xota.
+    }
+    return $scopes
+}
+
 # ---------------------------------------------------------------------------
 # Deck lines
 # ---------------------------------------------------------------------------
