@@ -122,8 +122,11 @@ repeat 2
   alter rhgbp = 1e15
   alter rhgbn = 1e15
 
-  * settle the switched-capacitor nodes and stop in the hold phase
-  tran 0.5n $&stop_time 0 0.5n
+  * settle the switched-capacitor nodes and stop in the hold phase; at
+  * ff_hot a 1 ns step gave the gains and margins of a 0.5 ns step within
+  * 0.05 dB and 0.1 deg, while ten periods in place of twenty left the
+  * 1 MS/s gain 0.57 dB high
+  tran 1n $&stop_time 0 1n
   let tend = stop_time - 0.1n
   meas tran ttop  find v(xres1.topp) at=$&tend
   meas tran tton  find v(xres1.topn) at=$&tend
