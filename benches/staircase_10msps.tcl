@@ -7,7 +7,6 @@ set root [file normalize [file join [file dirname [file normalize [info script]]
 source [file join $root scripts bench.tcl]
 source [file join $root scripts model_blocks.tcl]
 source [file join $root scripts staircase.tcl]
-source [file join $root scripts stress.tcl]
 set bench::name staircase_10msps
 
 set run     [bench::environment]
@@ -44,19 +43,19 @@ foreach name {ramp warm_count period} {
     set deck_param($name) [string map {u e-6 n e-9} $value]
 }
 
-# Every device of the six residue cells is judged from t = 0, through the
-# power-up. The expanded listing names them as in the stress bench.
-set scopes [stress::residue_scopes]
-set listing [bench::ngspice $workdir staircase_list [string map [list \
-    {.include staircase.control} ".control\nlisting expand\nquit 0\n.endc"] $deck]]
-if {[catch {stress::devices $listing $scopes} devices]} {
-    bench::fail $devices
-}
+# The devices' voltages through the power-up are judged by the stress
+# bench, from the same supply ramp.
 set control [read_file [file join $root benches staircase.control]]
-set control [string map [list ".endc" "[stress::measures $devices 0]\n.endc"] $control]
-set deck [string map [list {.include staircase.control} \
-    ".save [join [stress::nodes $devices] { }]\n$control"] $deck]
-set text [bench::ngspice $workdir staircase $deck]
+set deck [string map [list {.include staircase.control} $control] $deck]
+
+# The model's block runs at the same corner need nothing from the
+# staircase, so they run beside it, each ngspice on one thread. Noise is
+# off, because the transistor run has none.
+set staircase_job [bench::ngspice_start $workdir staircase $deck]
+if {[catch {model_blocks::measure $root $header $netlist $workdir $vdd 0} parameters]} {
+    bench::fail $parameters
+}
+bench::ngspice_wait $staircase_job
 
 if {[catch {exec [info nameofexecutable] [file join $root scripts staircase_post.tcl] 2>@1} post]} {
     bench::fail "the staircase post failed: $post"
@@ -69,7 +68,6 @@ puts $post
 # The time of a conversion is the end of its sampling phase, when the
 # stage-1 comparators latch.
 if {[catch {
-    lassign [stress::worst $text [llength $devices]] volts device pair
     set warm [staircase::read_rows [file join $workdir warm_codes.txt] $deck_param(warm_count)]
     set codes [staircase::read_codes [file join $workdir codes.txt]]
     set index [staircase::powerup_index $warm $codes]
@@ -80,17 +78,13 @@ set start [expr {$deck_param(ramp) + 10e-9}]
 set period $deck_param(period)
 set powerup [expr {1e6 * ($start + $index * $period + $period / 2 - 4e-9)}]
 puts "power-up: every code right from warm-up conversion $index of $deck_param(warm_count)"
-puts "power-up: worst device $device, [format %.3f $volts] V across $pair"
 puts [format "powerup_us = %.3f" $powerup]
-puts [format "powerup_stress_v = %.4f" $volts]
 
 # ---------------------------------------------------------------------------
 # Model on the same levels
 # ---------------------------------------------------------------------------
-# Block runs at the same corner give the parameters. Noise is off, because
-# the transistor run has none.
+# The block runs above give the parameters.
 if {[catch {
-    set parameters [model_blocks::measure $root $header $netlist $workdir $vdd 0]
     dict set parameters seed 1
     set path [file join $workdir model_parameters.txt]
     model_fit::write_parameters $path $parameters

@@ -22,21 +22,30 @@ set vdd     [dict get $run vdd]
 # the netlist here, so only its subcircuit is taken.
 set parents [bench::parents $root $workdir]
 
-# Input levels, one conversion each and alternating in sign, so that every
-# residue swings across its whole range: four full-scale warm-up periods,
-# then full scale, 2% over full scale and 0.60 V against 1.20 V (20% over),
-# each of both signs. An overrange doubles from stage to stage while every
-# stage decides D = +1 or -1, so the rear stages see the largest swings.
-# Each level starts in the middle of the previous hold phase.
-set levels {0.25 -0.25 0.25 -0.25
+# The supply, the pins and the references rise from 0 V over 1 us with no
+# initial condition, as on a chip, so every CMFB control node starts near
+# ground and every OTA output at a rail, and the phases start 10 ns after
+# the ramp. Eight warm-up conversions of full scale of alternating sign
+# follow: every code of the 10 MS/s staircase was right from its sixth
+# conversion after power-up at every corner. Then one conversion each of
+# full scale, 2% over full scale and 0.60 V against 1.20 V (20% over), each
+# of both signs and alternating, so that every residue swings across its
+# whole range. An overrange doubles from stage to stage while every stage
+# decides D = +1 or -1, so the rear stages see the largest swings. Each
+# level starts in the middle of the previous hold phase.
+set ramp   1e-6
+set levels {0.25 -0.25 0.25 -0.25 0.25 -0.25 0.25 -0.25
             0.25 -0.25 0.255 -0.255 0.30 -0.30
             0.30 -0.255 0.25 -0.30 0.255 -0.25}
-set warm   4
-proc input_wave {levels sign} {
-    set points [list 0 [expr {0.9 + $sign * [lindex $levels 0]}]]
+set warm   8
+proc input_wave {levels sign ramp} {
+    set offset [expr {$ramp * 1e9}]
+    set first [format %.4f [expr {0.9 + $sign * [lindex $levels 0]}]]
+    set points [list 0 0 [format %.4gn $offset] $first]
     for {set k 1} {$k < [llength $levels]} {incr k} {
-        lappend points [expr {85 + 100 * ($k - 1)}]n [format %.4f [expr {0.9 + $sign * [lindex $levels $k-1]}]]
-        lappend points [expr {86 + 100 * ($k - 1)}]n [format %.4f [expr {0.9 + $sign * [lindex $levels $k]}]]
+        set t [expr {$offset + 85 + 100 * ($k - 1)}]
+        lappend points [format %.4gn $t] [format %.4f [expr {0.9 + $sign * [lindex $levels $k-1]}]]
+        lappend points [format %.4gn [expr {$t + 1}]] [format %.4f [expr {0.9 + $sign * [lindex $levels $k]}]]
     }
     return "pwl([join $points { }])"
 }
@@ -45,13 +54,13 @@ set circuit "* stress circuit
 .include \"$netlist\"
 .include \"$parents\"
 
-[bench::core_sources $vdd]
-vinp inp_src 0 [input_wave $levels 1]
-vinn inn_src 0 [input_wave $levels -1]
+[bench::core_sources $vdd $ramp]
+vinp inp_src 0 [input_wave $levels 1 $ramp]
+vinn inn_src 0 [input_wave $levels -1 $ramp]
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-[bench::core_instance]"
+[bench::core_instance ramp]"
 
 # every residue cell
 set scopes [stress::residue_scopes]
@@ -60,14 +69,11 @@ set scopes [stress::residue_scopes]
 # rail excursion
 set rail_scopes {xcore.xs1. xcore.xs2. xcore.xs3. xcore.xs4. xcore.xs5. xcore.xs6. xcore.xflash. xcore.xclock.}
 
-# The conversions after the warm-up are judged, until the last level has
-# passed stage 6. The operating point is no state that the running
-# converter reaches, so the common-mode control nodes and the residues
-# start near their settled values, as in the staircases, and the loops
-# settle within the warm-up. The power-up from a supply ramp is judged by
-# the 10 MS/s staircase.
-set window_start [expr {$warm * 100}]n
-set stop_time    [expr {([llength $levels] + 4) * 100 + 10}]n
+# The power-up is judged from t = 0 to the end of the warm-up
+# (powerup_stress_v), the overrange levels from there until the last level
+# has passed stage 6 (stress_v), and the rails over the whole run.
+set window_start [format %.4gn [expr {($ramp + $warm * 100e-9) * 1e9}]]
+set stop_time    [format %.4gn [expr {($ramp + ([llength $levels] + 4) * 100e-9 + 10e-9) * 1e9}]]
 
 # ---------------------------------------------------------------------------
 # Device list
@@ -94,19 +100,29 @@ puts "rail: [llength $nets] nets in [join $rail_scopes {, }]"
 # Transient
 # ---------------------------------------------------------------------------
 # With KLU's default pivot threshold the operating point at ss_cold fails
-# every stepping method, as in the converter decks.
+# every stepping method, as in the converter decks. The trapezoidal rule
+# rings at the fastest clock edges: at ff_hot it put one time point of an
+# early phase line 0.114 V below ground, with the current into the front
+# cell changing sign at every point, where Gear integration gives 12 mV.
+# xmu = 0.4 damps that ringing (design note 3.29). The 0.2 ns step stays,
+# because with 1 ns the worst device read 25 mV more.
 set saved [lsort -unique [concat [stress::nodes $devices] [lmap net $nets {string cat v( $net )}] v(vdd)]]
 set text [bench::ngspice $workdir stress "$circuit
 .save [join $saved { }]
-.option klu pivrel=0.1
+.option klu pivrel=0.1 xmu=0.4
 .tran 0.2n $stop_time
 .control
 run
+[stress::measures $devices 0 $window_start powerup]
 [stress::measures $devices $window_start]
-[stress::rail_measures $nets $window_start]
+[stress::rail_measures $nets 0]
 .endc
 .end"]
 
+if {[catch {stress::worst $text [llength $devices] powerup} result]} {
+    bench::fail $result
+}
+lassign $result powerup_volts powerup_device powerup_pair
 if {[catch {stress::worst $text [llength $devices]} result]} {
     bench::fail $result
 }
@@ -115,8 +131,10 @@ if {[catch {stress::worst_rail $text [llength $nets]} result]} {
     bench::fail $result
 }
 lassign $result rail net side
-puts "worst device $device, [format %.3f $volts] V across $pair"
+puts "power-up: worst device $powerup_device, [format %.3f $powerup_volts] V across $powerup_pair"
+puts "overrange: worst device $device, [format %.3f $volts] V across $pair"
 puts "worst net $net, [format %.3f $rail] V $side the rails"
+puts [format "powerup_stress_v = %.4f" $powerup_volts]
 puts [format "stress_v = %.4f" $volts]
 puts [format "rail_v = %.4f" $rail]
 exit 0

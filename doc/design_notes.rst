@@ -406,6 +406,31 @@ and its fix. Figures are from schematic simulations at the corner named.
    start the CMFB control nodes near their running level while the bias
    starts, so that the OTAs do not leave the rails together.
 
+3.29 Ringing of the trapezoidal rule at the clock edges
+   The dips of notes 3.27 and 3.28 were largely numerical. Every phase
+   line of the core was given a zero-volt source per stage, and the
+   overrange stress deck was run at ff_hot with a 0.2 ns step. The 0.114 V dip of p2eb lay on a
+   single time point at the end of its falling edge (0.368, -0.114,
+   0.046, 0.000 V), and the current into stage 2 changed sign at every
+   point (-2.34, +1.26, -0.56 mA): the ringing of the trapezoidal rule
+   after an edge faster than its step, not a circuit event. The same deck
+   with Gear integration put p2eb 12 mV below ground, and with ngspice's
+   xmu = 0.4, which damps the trapezoidal rule, 18 mV. On the model's
+   residue deck at tt, xmu = 0.4 moved each stage's residue by less than
+   0.3 mV and took 10% less time; Gear moved residues by up to 6 mV and
+   took 37% more. The stress bench sets xmu = 0.4, since its figures are
+   peaks that the ringing raises. The staircases and the model's block
+   runs keep the trapezoidal rule (note 4.26). The stress bench stays at
+   0.2 ns: at
+   ff_hot its worst device read 1.929 V with 0.2 ns, 1.955 V with 0.5 ns
+   and 1.955 V with 1 ns, so a longer step adds ringing of its own. The
+   clamps of notes 3.22 and 3.23 stay; the trial of note 3.28 (wider
+   clock drivers) was judged on the ringing and is not taken up again.
+   From the supply ramp the worst device read 1.928 V at ff_hot with
+   xmu = 0.4 and 0.2 ns (note 4.24), where the staircase's trapezoidal
+   run at 1 ns had read 2.025 V; the power-up dip itself was not traced
+   point by point.
+
 4. Benches and co-simulation
 ============================
 
@@ -606,6 +631,40 @@ and its fix. Figures are from schematic simulations at the corner named.
    found no vector, although ``let`` accepts the same form. The condition
    is evaluated while the run's plot is current, and only the writing of
    the file switches plots.
+
+4.24 Power-up judged by the stress bench
+   The 10 MS/s staircase judged every device from its supply ramp at a
+   1 ns step, which note 3.29 shows to overstate a peak. The stress bench
+   now starts from the same ramp with no initial condition (supply, pins
+   and references from 0 V over 1 us, phases from 1.01 us), converts
+   eight full-scale levels of alternating sign and then its overrange
+   levels, all at 0.2 ns. It prints powerup_stress_v from t = 0 to the
+   end of the eight conversions, stress_v over the overrange levels and
+   rail_v over the whole run. Its run took about as long as the old one
+   from the set start (8.0 against 8.5 minutes at ff_hot), because the
+   ramp is slow and the operating point at t = 0 is trivial. The
+   staircase keeps the ramp and its 24 warm-up conversions for
+   powerup_us and saves no device node any more. With 10 warm-up
+   conversions its codes were right from the seventh at ss_cold, but the
+   residue common mode was still 40.9 mV from VCM at the first levels
+   (cm_error_mv), and level 0 read code 1, so the 24 stay.
+
+4.25 Block runs beside the staircase
+   The model's block runs of the 10 MS/s staircase use nothing of the
+   transistor staircase, so the bench starts them while the staircase
+   runs, each ngspice on one thread, and waits for both. The core's
+   parents file, which both decks include, is written aside and renamed,
+   so that one run never reads it half written.
+
+4.26 One code of the ff_hot staircase under two changes together
+   The 10 MS/s staircase at ff_hot with xmu = 0.4 and 10 warm-up
+   conversions read code 189 for level 49, whose code is 197: an error of
+   one stage-4 weight, which the correction cannot remove. The same deck
+   with xmu = 0.4 and 24 warm-up conversions, and with the trapezoidal
+   rule and 10 warm-up conversions, gave every code right. The level was
+   not traced further; a stage-4 comparator that resolves late near its
+   threshold would fit it. The staircases and the model's block runs keep
+   the trapezoidal rule, with which every code at every corner is right.
 
 5. Real-number model
 ====================

@@ -41,12 +41,28 @@ proc bench::environment {} {
 # Writes DECK.sp in the folder, runs it in batch mode there with standard
 # error apart, and returns what it printed.
 proc bench::ngspice {folder deck text} {
+    return [ngspice_wait [ngspice_start $folder $deck $text]]
+}
+
+# Writes the deck and starts ngspice on it in the background. Returns the
+# job for ngspice_wait.
+proc bench::ngspice_start {folder deck text} {
     set path [file join $folder $deck.sp]
     set handle [open $path w]
     puts $handle $text
     close $handle
     set log [file join $folder $deck.log]
-    if {[catch {exec sh -c "cd \"$folder\" && ngspice -b \"$path\" > \"$log\" 2> \"$log.err\""} message]} {
+    if {[catch {open "|sh -c {cd \"$folder\" && exec ngspice -b \"$path\" > \"$log\" 2> \"$log.err\"}" r} channel]} {
+        fail "ngspice did not start on $deck.sp: $channel"
+    }
+    return [list $channel $deck $log]
+}
+
+# Waits for a job of ngspice_start and returns its log. A non-zero exit
+# fails the bench.
+proc bench::ngspice_wait {job} {
+    lassign $job channel deck log
+    if {[catch {close $channel} message]} {
         fail "ngspice failed on $deck.sp: $message"
     }
     set handle [open $log r]
@@ -63,7 +79,9 @@ proc bench::ngspice {folder deck text} {
 # of the file written in the folder.
 proc bench::parents {root folder} {
     set path [file join $folder core_parents.spice]
-    set out [open $path w]
+    # written aside and renamed, so that an ngspice run that reads the file
+    # while another deck of the bench is written sees it whole
+    set out [open $path.new w]
     foreach name {lumpa_stage_front lumpa_stage_rear lumpa_flash lumpa_core} {
         set handle [open [file join $root cells $name.spice] r]
         foreach line [split [read $handle] "\n"] {
@@ -74,43 +92,58 @@ proc bench::parents {root folder} {
         close $handle
     }
     close $out
+    file rename -force $path.new $path
     return $path
 }
 
 # Supply, static pins, references through 25 ohm and 2 nH, and the two
-# phases at 10 MS/s through 50 ohm
-proc bench::core_sources {vdd} {
-    return "vdd    vdd   0 $vdd
-vspeed speed 0 $vdd
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 $vdd
-vimon  imon  0 0.9
-
-vrefp_src vrefp_a 0 1.15
-lrefp     vrefp_a vrefp_b 2n
-rrefp     vrefp_b vrefp 25
-vrefn_src vrefn_a 0 0.65
-lrefn     vrefn_a vrefn_b 2n
-rrefn     vrefn_b vrefn 25
-
-vphi1 phi1_src 0 pulse(0 $vdd 10n 1n 1n 45n 100n)
-vphi2 phi2_src 0 pulse(0 $vdd 60n 1n 1n 45n 100n)
-rphi1 phi1_src phi1 50
-rphi2 phi2_src phi2 50
-"
+# phases at 10 MS/s through 50 ohm. With RAMP (s) above 0 the supply, the
+# pins and the references rise together from 0 V over RAMP, as on a chip,
+# and the phases start 10 ns after it; with 0 they are up at t = 0 and the
+# phases start at 10 ns.
+proc bench::core_sources {vdd {ramp 0}} {
+    set up [expr {max($ramp, 1e-12)}]
+    set lines {}
+    foreach {name node value} [list vdd vdd $vdd vspeed speed $vdd vtrim0 trim0 0 \
+                                    vtrim1 trim1 0 vtrim2 trim2 0 vtrim3 trim3 $vdd vimon imon 0.9] {
+        lappend lines [bench::rising $name $node $value $ramp $up]
+    }
+    lappend lines "" [bench::rising vrefp_src vrefp_a 1.15 $ramp $up] \
+        "lrefp     vrefp_a vrefp_b 2n" "rrefp     vrefp_b vrefp 25" \
+        [bench::rising vrefn_src vrefn_a 0.65 $ramp $up] \
+        "lrefn     vrefn_a vrefn_b 2n" "rrefn     vrefn_b vrefn 25" ""
+    set first [format %.4gn [expr {($ramp + 10e-9) * 1e9}]]
+    set second [format %.4gn [expr {($ramp + 60e-9) * 1e9}]]
+    lappend lines "vphi1 phi1_src 0 pulse(0 $vdd $first 1n 1n 45n 100n)" \
+        "vphi2 phi2_src 0 pulse(0 $vdd $second 1n 1n 45n 100n)" \
+        "rphi1 phi1_src phi1 50" "rphi2 phi2_src phi2 50" ""
+    return [join $lines "\n"]
 }
 
-# The core, and a set start: every CMFB control node near its settled
-# value and every residue at the common mode. The stress bench and the
-# model's block runs keep this .ic to save the warm-up that a start from
-# the operating point needs; the power-up itself is judged by the 10 MS/s
-# staircase, which starts from a supply ramp without it.
-proc bench::core_instance {} {
-    return "xcore vdd 0 vinp vinn vrefp vrefn phi1 phi2 speed trim0 trim1 trim2 trim3 imon
-+ q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo f0 f1 f2 lumpa_core
+# A source at VALUE, or rising to it from 0 V over RAMP
+proc bench::rising {name node value ramp up} {
+    if {$ramp > 0} {
+        return [format "%-9s %-7s 0 pwl(0 0 %.4gn %s)" $name $node [expr {$up * 1e9}] $value]
+    }
+    return [format "%-9s %-7s 0 %s" $name $node $value]
+}
 
+# The core. With START "set" it begins from a set state: every CMFB
+# control node near its settled value and every residue at the common
+# mode. The model's block runs keep this .ic to save the warm-up that a
+# start from the operating point needs. With START "ramp" there is no .ic,
+# for a deck whose supply rises from 0 V (core_sources with a ramp): the
+# stress bench, which judges the power-up.
+proc bench::core_instance {{start set}} {
+    set core "xcore vdd 0 vinp vinn vrefp vrefn phi1 phi2 speed trim0 trim1 trim2 trim3 imon
++ q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo f0 f1 f2 lumpa_core
+"
+    switch -- $start {
+        ramp {
+            return $core
+        }
+        set {
+            return "$core
 .ic v(xcore.xs1.xres.xota_vctrl)=0.75 v(xcore.xs2.xres.xota_vctrl)=0.75
 .ic v(xcore.xs3.xota.vctrl)=0.75 v(xcore.xs4.xota.vctrl)=0.75
 .ic v(xcore.xs5.xota.vctrl)=0.75 v(xcore.xs6.xota.vctrl)=0.75
@@ -118,4 +151,9 @@ proc bench::core_instance {} {
 .ic v(xcore.r3p)=0.9 v(xcore.r3n)=0.9 v(xcore.r4p)=0.9 v(xcore.r4n)=0.9
 .ic v(xcore.r5p)=0.9 v(xcore.r5n)=0.9 v(xcore.r6p)=0.9 v(xcore.r6n)=0.9
 "
+        }
+        default {
+            error "bench: core start $start is neither set nor ramp"
+        }
+    }
 }

@@ -11,6 +11,8 @@ echo 'package require tcltest 2' | tclsh >/dev/null 2>&1 || missing="$missing tc
 echo 'package require math::fourier' | tclsh >/dev/null 2>&1 || missing="$missing tcllib"
 command -v ngspice  >/dev/null 2>&1 || missing="$missing ngspice"
 command -v iverilog >/dev/null 2>&1 || missing="$missing iverilog"
+# pgrep, for the progress of make sim
+command -v pgrep    >/dev/null 2>&1 || missing="$missing procps"
 
 if [ -n "$missing" ]; then
     apt-get update

@@ -316,24 +316,27 @@ proc model_blocks::noise_fit {text} {
 # ---------------------------------------------------------------------------
 # All parameters of one corner and sample
 # ---------------------------------------------------------------------------
-# Runs the residue deck and, with noise set, the noise deck in the folder
-# through bench::ngspice, and returns the parameters. Without noise every
-# stage's noise is zero, as the comparison with the transistors needs.
+# Runs the residue deck, the threshold deck and, with noise set, the noise
+# deck in the folder, side by side since none needs another, and returns
+# the parameters. Without noise every stage's noise is zero, as the
+# comparison with the transistors needs.
 proc model_blocks::measure {root header netlist workdir vdd with_noise} {
     set parents [bench::parents $root $workdir]
-    set text [bench::ngspice $workdir model_residue [residue_deck $header $netlist $parents $vdd]]
-    set parameters [fit $text]
-    set text [bench::ngspice $workdir model_thresholds [threshold_deck $header $netlist $vdd]]
-    set parameters [dict merge $parameters [threshold_fit $text]]
-
-    set front 0.0
-    set rear 0.0
+    set residue [bench::ngspice_start $workdir model_residue [residue_deck $header $netlist $parents $vdd]]
+    set thresholds [bench::ngspice_start $workdir model_thresholds [threshold_deck $header $netlist $vdd]]
     if {$with_noise} {
         set handle [open $netlist r]
         set extracted [regexp {xmdac_bsap} [read $handle]]
         close $handle
-        set text [bench::ngspice $workdir model_noise [noise_deck $header $netlist $vdd $extracted]]
-        lassign [noise_fit $text] front rear
+        set noise [bench::ngspice_start $workdir model_noise [noise_deck $header $netlist $vdd $extracted]]
+    }
+    set parameters [fit [bench::ngspice_wait $residue]]
+    set parameters [dict merge $parameters [threshold_fit [bench::ngspice_wait $thresholds]]]
+
+    set front 0.0
+    set rear 0.0
+    if {$with_noise} {
+        lassign [noise_fit [bench::ngspice_wait $noise]] front rear
     }
     for {set k 1} {$k <= 6} {incr k} {
         dict set parameters noise$k [expr {$k <= 2 ? $front : $rear}]

@@ -15,16 +15,16 @@ if [ -z "$folder" ] || [ -z "$pid" ]; then
 fi
 
 last=""
+# running FILE: an ngspice run of that deck is still going
+running() {
+    pgrep -f "ngspice -b .*$folder/$1" > /dev/null 2>&1
+}
 while kill -0 "$pid" 2>/dev/null; do
     sleep "$every"
     if [ -f "$folder/model_codes.txt" ]; then
         step="model: done, writing the report"
     elif [ -f "$folder/lumpa_model.vvp" ]; then
         step="model: the 64 levels in Icarus"
-    elif [ -f "$folder/model_thresholds.sp" ]; then
-        step="block runs: comparator trip points"
-    elif [ -f "$folder/model_residue.sp" ]; then
-        step="block runs: held levels through the core"
     elif [ -f "$folder/staircase.log" ]; then
         # ngspice reports each accepted time point as a reference value
         now=$(grep -o 'Reference value : *[-0-9.e+]*' "$folder/staircase.log" 2>/dev/null | tail -n 1 | awk '{print $NF}')
@@ -33,8 +33,14 @@ while kill -0 "$pid" 2>/dev/null; do
         else
             step="transistor staircase: operating point"
         fi
-    elif [ -f "$folder/staircase_list.sp" ]; then
-        step="transistor staircase: device list"
+        # the model's block runs go on beside it
+        if running model_residue.sp; then
+            step="$step; block runs: held levels through the core"
+        elif running model_thresholds.sp; then
+            step="$step; block runs: comparator trip points"
+        elif [ -f "$folder/model_thresholds.log" ]; then
+            step="$step; block runs: done"
+        fi
     else
         step="setting up"
     fi

@@ -81,10 +81,16 @@ proc stress::nodes {devices} {
 }
 
 # One line for each device: its largest |Vgs|, |Vgd| and |Vds| from the
-# start of the window to the end of the run. The mask zeroes the earlier
-# points, which cannot raise a largest magnitude.
-proc stress::measures {devices start} {
-    set lines [list "let window = time ge $start"]
+# start of the window to its stop, or to the end of the run where stop is
+# empty. The mask zeroes the points outside, which cannot raise a largest
+# magnitude. KIND begins each line, so that two windows of one run can be
+# told apart.
+proc stress::measures {devices start {stop ""} {kind device}} {
+    if {$stop eq ""} {
+        set lines [list "let window = time ge $start"]
+    } else {
+        set lines [list "let window = (time ge $start) * (time lt $stop)"]
+    }
     foreach device $devices {
         lassign $device name drain gate source
         set d [stress::voltage $drain]
@@ -93,7 +99,7 @@ proc stress::measures {devices start} {
         lappend lines "let gs = vecmax(window * abs($g - $s))"
         lappend lines "let gd = vecmax(window * abs($g - $d))"
         lappend lines "let ds = vecmax(window * abs($d - $s))"
-        lappend lines "echo \"device $name \$&gs \$&gd \$&ds\""
+        lappend lines "echo \"$kind $name \$&gs \$&gd \$&ds\""
     }
     return [join $lines "\n"]
 }
@@ -161,10 +167,10 @@ proc stress::worst_rail {log expected} {
 # ---------------------------------------------------------------------------
 # Worst device
 # ---------------------------------------------------------------------------
-# Returns {volts device pair}. Every device must have reported, with three
-# numbers, or the run is void.
-proc stress::worst {log expected} {
-    return [worst_of $log device {gate-source gate-drain drain-source} $expected]
+# Returns {volts device pair} from the lines of KIND. Every device must
+# have reported, with three numbers, or the run is void.
+proc stress::worst {log expected {kind device}} {
+    return [worst_of $log $kind {gate-source gate-drain drain-source} $expected]
 }
 
 # The largest value on the lines "KIND name value..." of a log, one value

@@ -41,6 +41,14 @@ let gd = vecmax(window * abs(v(g) - v(d)))
 let ds = vecmax(window * abs(v(d) - 0))
 echo "device m.a $&gs $&gd $&ds"}
 
+test measures-2 {a window with a stop, under its own kind} -body {
+    stress::measures {{m.a d g s}} 0 1.81u powerup
+} -result {let window = (time ge 0) * (time lt 1.81u)
+let gs = vecmax(window * abs(v(g) - v(s)))
+let gd = vecmax(window * abs(v(g) - v(d)))
+let ds = vecmax(window * abs(v(d) - v(s)))
+echo "powerup m.a $&gs $&gd $&ds"}
+
 test nodes-1 {each node is saved once and ground not at all} -body {
     stress::nodes {{m.a d g 0} {m.b g d s}}
 } -result {v(d) v(g) v(s)}
@@ -71,6 +79,20 @@ test worst-5 {a garbled value fails} -body {
 test worst-6 {a line cut short fails} -body {
     stress::worst "device m.a 1.2 1.1\n" 1
 } -returnCodes error -match glob -result {unreadable device line*}
+
+test worst-8 {each kind is read on its own lines, larger value first} -body {
+    set log "powerup m.a 2.1 0.5 0.4\ndevice m.a 1.2 1.1 0.9\npowerup m.b 1.0 1.3 0.2\ndevice m.b 0.3 1.7 0.1\n"
+    list [stress::worst $log 2 powerup] [stress::worst $log 2]
+} -result {{2.1 m.a gate-source} {1.7 m.b gate-drain}}
+
+test worst-9 {each kind is read on its own lines, larger value last} -body {
+    set log "device m.a 1.9 1.1 0.9\npowerup m.a 0.5 0.5 0.4\ndevice m.b 0.3 0.7 0.1\npowerup m.b 1.0 0.3 2.2\n"
+    list [stress::worst $log 2 powerup] [stress::worst $log 2]
+} -result {{2.2 m.b drain-source} {1.9 m.a gate-source}}
+
+test worst-10 {a kind with no lines fails} -body {
+    stress::worst "device m.a 1.2 1.1 0.9\n" 1 powerup
+} -returnCodes error -result {0 of 1 powerups reported}
 
 test worst-7 {a log without devices fails} -body {
     stress::worst "" 3
