@@ -29,8 +29,8 @@ $(COSIM): benches/lumpa_cosim.sv rtl/lumpa_correct.sv | deps
 # ---------------------------------------------------------------------------
 # Main run: typical 10 MS/s staircase
 # ---------------------------------------------------------------------------
-# The run takes about 15 minutes; its step and the simulated time are
-# printed every 30 s.
+# The run takes about 20 minutes; the simulated time of the staircase and
+# the step of the model's block runs beside it are printed every 30 s.
 SIM_OUT := $(BUILD)/signoff/sim
 
 sim: rtl extracted

@@ -117,10 +117,11 @@ process, 1.7 V, −20 °C, passives high) and ff_hot (fast process, 1.9 V,
 ----------------------------
 
 Beyond the ratings below the 1.8 V devices of the converter may pass their
-1.95 V rating between terminals. The input range comes from the overrange
-stress run of the sign-off (section 4), which converts full scale, 2% over
-full scale and 0.60 V against 1.20 V single-ended, each sign, and judges
-every device of the six residue cells at every corner.
+1.95 V rating between terminals. The input range comes from the stress run
+of the sign-off (section 4), which starts from a 1 µs supply ramp, converts
+eight full-scale levels, then full scale, 2% over full scale and 0.60 V
+against 1.20 V single-ended, each sign, and judges every device of the six
+residue cells at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +137,7 @@ every device of the six residue cells at every corner.
    * - Input vinp, vinn, each pin
      - 0.60 V
      - 1.20 V
-     - every device of the six residue cells within 1.95 V at ss_cold and tt, and 2.014 V at ff_hot, which is open (signoff/pending)
+     - every device of the six residue cells within 1.95 V at every corner, 1.929 V at most (ff_hot)
    * - vrefp, vrefn
      - 0.65 V
      - 1.15 V
@@ -144,15 +145,15 @@ every device of the six residue cells at every corner.
    * - Supply ramp from 0 V
      - 1 µs
      -
-     - the power-up run of the sign-off uses 1 µs; at ff_hot a device reaches 2.025 V, which is open
+     - the power-up of the sign-off's stress run uses 1 µs; every device stays within 1.95 V, 1.928 V at most (ff_hot)
 
 4. Electrical characteristics
 =============================
 
 The table below gives each figure over the three corners. Unless a row
 says otherwise, every figure comes from the sign-off run of the clean-clone
-CI of commit 308d193 (`bash .ci/run`, 2026-12-22 03:01 UTC), which ended with
-SIGNOFF OPEN for lumpa.toml, whose only failed rows are the two open rows of signoff/pending (stress and power-up stress at ff_hot), and SIGNOFF PASS for lumpa_residue_front.toml. The source column says whether a figure comes from the
+CI of commit 1a94666 (`bash .ci/run`, 2026-12-22 06:20 UTC), which ended with
+SIGNOFF PASS for lumpa.toml and for lumpa_residue_front.toml. The source column says whether a figure comes from the
 transistors (front residue cells extracted from their layout, every other
 block from its schematic), from the extracted cell alone, or from the
 real-number model. Min and max are the extremes over the corners, and over
@@ -224,20 +225,20 @@ the mismatch samples where the row has them.
      - extracted cell in the stage-1 MDAC
    * - Stage-1 OTA DC gain, 1 MS/s bias
      - 64.0 dB
-     - 65.9 dB
-     - 65.9 dB
+     - 66.0 dB
+     - 66.0 dB
      - ≥ 60 dB
      - extracted cell in the stage-1 MDAC
    * - Hold-loop phase margin, 10 MS/s
-     - 85.3°
+     - 85.2°
      - 87.1°
-     - 93.4°
+     - 93.9°
      - ≥ 60°
      - extracted cell in the stage-1 MDAC
    * - Hold-loop phase margin, 1 MS/s
      - 86.5°
-     - 86.9°
-     - 88.5°
+     - 87.0°
+     - 89.1°
      - ≥ 60°
      - extracted cell in the stage-1 MDAC
    * - Stage-1 residue error 40 ns into hold
@@ -253,15 +254,15 @@ the mismatch samples where the row has them.
      - ≤ 62.5 mV
      - transistors (comparators and ladder)
    * - Largest voltage across a device of the six residue cells, full scale to 0.60/1.20 V single-ended
-     - 1.747 V
-     - 1.921 V
-     - 2.014 V
-     - ≤ 1.95 V (open at ff_hot)
+     - 1.748 V
+     - 1.901 V
+     - 1.929 V
+     - ≤ 1.95 V
      - transistors
-   * - Largest excursion of a node beyond a rail, bootstrapped nodes aside, same input
-     - 0.221 V
-     - 0.272 V
-     - 0.272 V
+   * - Largest excursion of a node beyond a rail, bootstrapped nodes aside, from the supply ramp through the same input
+     - 0.248 V
+     - 0.248 V
+     - 0.269 V
      - ≤ 0.3 V
      - transistors
    * - Residue common mode against VCM as the next stage decides, 10 MS/s, six stages, 64 levels
@@ -482,12 +483,14 @@ corner, the code chosen at 1.8 V and the current measured at 1.7 V and
 ============================
 
 The converter starts from a supply ramp without any set state. In the
-10 MS/s staircase of the sign-off run the supply, the pins and the
-references rise from 0 V in 1 µs, the clocks start 10 ns later, and the
-first 24 conversions convert known levels. The table gives the time from
-the start of the ramp to the first conversion from which every code is
-right, and the largest voltage across any device of the six residue cells
-from t = 0 (transistors, front cells extracted).
+10 MS/s staircase and the stress run of the sign-off the supply, the pins
+and the references rise from 0 V in 1 µs and the clocks start 10 ns later.
+The staircase's first 24 conversions convert known levels, and the table
+gives the time from the start of the ramp to the first conversion from
+which every code is right. The stress run converts eight full-scale
+levels, and the table gives the largest voltage across any device of the
+six residue cells from t = 0 to their end (transistors, front cells
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -501,17 +504,18 @@ from t = 0 (transistors, front cells extracted).
      - 1.26 us
      - 1.16 us
    * - Largest device voltage from t = 0 (rating 1.95 V)
-     - 1.802 V
-     - 1.914 V
-     - 2.025 V (open)
+     - 1.816 V
+     - 1.908 V
+     - 1.928 V
    * - Bias generator start-up, within 5 % (schematic)
      - 1.99 us
      - 1.79 us
      - 1.62 us
 
-At ff_hot the early phase lines dip about 0.1 V below ground once, about
-1.1 µs after the clocks start, as the six OTAs leave the rails together,
-and the bootstrap devices that they gate see up to 2.025 V. This is open.
+The stress run damps the trapezoidal rule of ngspice (xmu = 0.4) at a
+0.2 ns step, because the undamped rule rang at the clock edges and put
+phase lines about 0.1 V below ground for one time point, which read as
+2.025 V across a bootstrap device at ff_hot in the run before.
 
 A change of the speed pin switches the three-quarter output legs of the
 bias generator in drain and source, so no OTA reference current dips more
@@ -521,10 +525,12 @@ rises again after the staircase, every code of the eight full-scale and
 near-threshold levels after the change back to 10 MS/s is right from the
 first conversion (0 conversions discarded). The speed toggle record
 of the whole converter at tt, ss_cold and ff_hot (runs/speed_toggle.md,
-made on an earlier tree without the output clamps) gives every code right
-from the third conversion at most after a change to 1 MS/s and from the
-second at most after a change back, so a user discards two conversions
-after a change.
+made with the cells of the sign-off run) gives every code right from the
+second conversion sampled at the new rate at most, after either change.
+A user discards the conversions that were in the pipeline at a change (up
+to two of their codes were wrong) and the first at the new rate. The
+stage-1 output common mode lies up to 340 mV from its settled value at
+that first conversion.
 
 10. Front residue cell
 ======================
@@ -562,5 +568,3 @@ The following is not part of this release.
 - A layout of any block but the front residue cell; the rest is simulated
   from schematics with estimated wire loads.
 - Per-block power from a run.
-- Device stress within 1.95 V at ff_hot under a 20% overrange (2.014 V)
-  and from power-up (2.025 V); both are open (section 9).

@@ -666,6 +666,20 @@ and its fix. Figures are from schematic simulations at the corner named.
    threshold would fit it. The staircases and the model's block runs keep
    the trapezoidal rule, with which every code at every corner is right.
 
+4.27 Cost of the whole-core decks
+   The model's residue deck at tt (1.01 us of the whole core, one thread,
+   five variants of it running beside it) took 113 CPU seconds, 74% of
+   them in device evaluation, with 3,306 accepted and 951 rejected time
+   points. Against it: reltol = 2e-3 took 88 s but flipped four comparator
+   decisions and moved residues by up to 0.5 V after them; bypass = 1
+   took 98 s, flipped two decisions and moved a stage-3 residue by
+   3.4 mV; trtol = 10 took 95 s and flipped two decisions; abstol = 1e-10
+   took 115 s. Later, with other runs beside them, the front cells from
+   their schematic took 107 s, so the extraction costs little, and a
+   1.5 ns or 2 ns maximum step took 123 s. None was kept. mdac1_loop runs at a 1 ns step in place of 0.5 ns, with its
+   twenty periods; ten periods left its 1 MS/s gain at ff_hot 0.57 dB
+   high.
+
 5. Real-number model
 ====================
 

@@ -351,12 +351,13 @@ of the README.
      - serious
      - The output clamps of U1 keep the outputs and the sampled plates
        within the rails, the rear cascode bias is decoupled to vdd (note
-       3.20), and seb is shielded in the front cell (note 3.27). At
-       ff_hot the early phase lines still dip about 0.1 V below ground as
-       the OTAs leave the rails, and 2.025 V remains (note 3.28); the row
-       stands in signoff/pending.
-     - the 10 MS/s staircase, which starts from a 1 us supply ramp with no
-       initial condition: project rows powerup_stress and powerup_time at
+       3.20), and seb is shielded in the front cell (note 3.27). The
+       0.1 V dip of the early phase lines that remained at ff_hot (note
+       3.28) was the ringing of the trapezoidal rule at the clock edges
+       (note 3.29); the stress bench damps it and keeps a 0.2 ns step.
+     - the stress bench, which starts from a 1 us supply ramp with no
+       initial condition: project row powerup_stress at every corner; the
+       10 MS/s staircase, from the same ramp: project row powerup_time at
        every corner
    * - U1
      - An input beyond full scale doubles from stage to stage, and at 0.60
@@ -365,13 +366,12 @@ of the README.
      - serious
      - Output clamps on each MDAC output and summing-node clamps (design
        notes 3.22 and 3.23). The flip switch's on-resistance at ss_cold is
-       0.241 kohm against 1 kohm. Under a 20% overrange the even
-       complement early phase still dips 0.11 V below ground at ff_hot and
-       the bootstrap PMOS that it gates sees 2.014 V, which leaves the
-       stress row open there (signoff/pending, design note 3.23).
+       0.241 kohm against 1 kohm. The 2.014 V that remained at ff_hot was
+       the ringing of the trapezoidal rule (note 3.29).
      - project row stress over every device of the six residue cells at
-       full scale, 2% over and 0.60/1.20 V, every corner; the absolute
-       maximum ratings of the datasheet; runs/switch_sweep.md
+       full scale, 2% over and 0.60/1.20 V, every corner, after the
+       power-up of the same run; the absolute maximum ratings of the
+       datasheet; runs/switch_sweep.md
    * - U2
      - The drawn core could not be signed off as first planned (ideal wire
        loads in its schematic, hierarchical probes).
@@ -381,9 +381,11 @@ of the README.
    * - U3
      - The new checks would break the CPU budget if each ran on its own.
      - serious
-     - The power-up rides on the 10 MS/s staircase, the speed change on the
-       1 MS/s staircase, overrange and rails on the stress bench; the full
-       speed toggles are recorded runs.
+     - The power-up time rides on the 10 MS/s staircase, the power-up
+       stress with the overrange and the rails on one stress run, the
+       speed change on the 1 MS/s staircase; the full speed toggles are
+       recorded runs. The model's block runs go beside the staircase.
+       CI still misses its cost aims (README, section 4).
      - the CPU report of the final clean-clone run (README, section 4)
    * - U4
      - The stage-1 calibration cannot measure the weights at zero input.

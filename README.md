@@ -22,10 +22,11 @@ simulates.
 ## 1. Results
 
 The figures below come from the sign-off run of the clean-clone CI of
-commit 308d193 (`bash .ci/run` in a fresh clone with an empty HOME and a
-copy of the shared documents beside it, 8 cores, started 2026-12-22 03:01 UTC),
-read from its run folders and its report. It ended with SIGNOFF OPEN for lumpa.toml, whose only failed rows are the two open rows of signoff/pending (stress and power-up stress at ff_hot), and SIGNOFF PASS for lumpa_residue_front.toml, and
-.ci/run with 229 passed, 0 failed. Stages 1 and 2 of every converter bench simulate
+commit 1a94666 (`bash .ci/run` in a fresh clone with an empty HOME and a
+copy of the shared documents beside it, 8 cores, started 2026-12-22 06:20 UTC),
+read from its run folders and its report. It ended with SIGNOFF PASS for
+lumpa.toml (29 of 29 rows, 4 of 4 faults) and for lumpa_residue_front.toml,
+and .ci/run with 233 passed, 0 failed. Stages 1 and 2 of every converter bench simulate
 the extracted netlist of the drawn front residue cell, with the fingers of
 each transistor merged (section 1.2). The rear stages, the flash, the bias
 generator, the ladder and the clock generator are simulated from their
@@ -47,17 +48,17 @@ samples for the comparator offset.
 | Power, 10 MS/s (transistors) | 12 mW | 3.13 mW | | |
 | Power, 1 MS/s (transistors) | 1.8 mW | 0.73 mW | | |
 | Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 67.6 dB | 67.9 dB | 64.1 dB |
-| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 65.9 dB | 65.2 dB | 64.0 dB |
-| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 87.1 deg | 93.4 deg | 85.3 deg |
-| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | 86.9 deg | 88.5 deg | 86.5 deg |
+| Stage-1 OTA DC gain, 1 MS/s bias (extracted) | 60 dB | 66.0 dB | 65.2 dB | 64.0 dB |
+| Hold-loop phase margin, 10 MS/s (extracted) | 60 deg | 87.1 deg | 93.9 deg | 85.2 deg |
+| Hold-loop phase margin, 1 MS/s (extracted) | 60 deg | 87.0 deg | 89.1 deg | 86.5 deg |
 | Stage-1 residue error 40 ns into hold (extracted) | 4 mV | 0.82 mV | 0.83 mV | 1.67 mV |
 | Bias start-up (schematic) | 10 us (2 us at tt) | 1.79 us | 1.99 us | 1.62 us |
 | Bias error after trim, 27 C (schematic), all corners | 5% | -3.12 to 1.79% over 60 samples | | |
 | Comparator trip-point error with ladder, 30 samples, input common mode at VCM and VCM +- 15 mV (project row, schematic) | 62.5 mV | 26.6 mV | 29.1 mV | 24.7 mV |
-| Device stress, six residue cells, full scale to 0.60/1.20 V single-ended (project row) | 1.95 V | 1.921 V | 1.747 V | 2.014 V |
-| Device stress from a 1 us supply ramp, no initial condition (project row, open) | 1.95 V | 1.914 V | 1.802 V | 2.025 V |
+| Device stress, six residue cells, full scale to 0.60/1.20 V single-ended, after the power-up (project row) | 1.95 V | 1.901 V | 1.748 V | 1.929 V |
+| Device stress from a 1 us supply ramp, no initial condition, to the end of eight conversions (project row) | 1.95 V | 1.908 V | 1.816 V | 1.928 V |
 | Time from the ramp to the first of all right codes (project row) | 5 us | 1.26 us | 1.66 us | 1.16 us |
-| Largest node excursion beyond a rail, bootstrapped nodes aside (project row, open at tt) | 0.3 V | 0.272 V | 0.221 V | 0.269 V |
+| Largest node excursion beyond a rail, bootstrapped nodes aside, from the ramp on (project row) | 0.3 V | 0.248 V | 0.269 V | 0.266 V |
 | Residue common mode against VCM as the next stage decides, 10 MS/s (project row) | 15 mV | 8.7 mV | 8.4 mV | 12.1 mV |
 | Residue common mode, 1 MS/s (project row) | 15 mV | 7.2 mV | | |
 | OTA reference dip at a speed change (project row, schematic) | 5% | 0.36% | 0.39% | 0.29% |
@@ -69,12 +70,12 @@ samples for the comparator offset.
 
 Every staircase code at every corner and at both rates lies on its ideal
 code, from 0 to 255, and the model gives the same 64 codes at every corner.
-Two project rows are open and stand in `signoff/pending` with their three
-recorded attempts: the device stress from power-up at ff_hot, where the
-early phase lines dip about 0.1 V below ground as the six OTAs leave the
-rails and the bootstrap's PMOS devices that they gate see vdd plus the dip
-(design note 3.28), and the rail excursion at tt, where the summing node of
-stage 5 falls 0.33 V below ground under a 20% overrange (note 3.23). The
+The device stress rows were open at ff_hot in the clean-clone CI of commit
+308d193 (2.014 V under overrange, 2.025 V from power-up). Those peaks were
+the ringing of the trapezoidal rule at the clock edges, one time point
+below ground with the current changing sign at every point; the stress
+bench now damps the rule (ngspice's xmu = 0.4) and keeps its 0.2 ns step
+(design note 3.29). The
 datasheet, `doc/datasheet.rst`, gives these figures with their minimum and
 maximum and the model's parameters, and its curves are PNG files in `doc/`
 made by `make plots` (section 2). The open items are in `signoff/pending`
@@ -87,15 +88,15 @@ what a column converter sees, and prints a project row.
 
 | Case | Bench | What it does |
 |---|---|---|
-| power-up | staircase_10msps | supply, pins and references ramp from 0 V in 1 us with no initial condition, clocks from 1.01 us; 24 warm-up conversions of known levels, then the 64 levels; every device of the six residue cells judged from t = 0 (powerup_stress_v), and the time to the first conversion from which every code is right (powerup_us) |
-| overrange | stress | full scale, 2% over full scale and 0.60 against 1.20 V single-ended, each sign, one conversion each and alternating; every device of the six residue cells (stress_v) and every node of the six stages, the flash and the clock generator (rail_v) |
+| power-up | stress, staircase_10msps | both start from a ramp of the supply, pins and references from 0 V in 1 us with no initial condition, clocks from 1.01 us. The stress bench judges every device of the six residue cells from t = 0 to the end of eight full-scale conversions (powerup_stress_v); the staircase converts 24 warm-up conversions of known levels, then the 64 levels, and gives the time to the first conversion from which every code is right (powerup_us) |
+| overrange | stress | after its power-up, full scale, 2% over full scale and 0.60 against 1.20 V single-ended, each sign, one conversion each and alternating; every device of the six residue cells (stress_v), and every node of the six stages, the flash and the clock generator from t = 0 (rail_v) |
 | speed change | speed_dip, staircase_1msps | the bias generator across both speed edges (speed_dip_pct); the 1 MS/s staircase warms up at 10 MS/s, changes to 1 MS/s, converts four conversions of level 0 and its 64 levels, and ends with a change back to 10 MS/s and eight full-scale and near-threshold levels (speed_recovery) |
 | common mode | both staircases | every residue's common mode against tap 4 as the next stage decides, over all levels (cm_error_mv) |
 
-The stress bench, the settling bench and the model's block runs start the
-CMFB control nodes near their running level with .ic to save warm-up time,
-and say so in their decks; the power-up itself is judged by the 10 MS/s
-staircase alone.
+The settling bench, the model's block runs, the 1 MS/s staircase and the
+speed toggle start the CMFB control nodes near their running level with .ic
+to save warm-up time, and say so in their decks; the power-up is judged by
+the stress bench and the 10 MS/s staircase, which start from the ramp.
 
 ### 1.2 Front residue cell
 
@@ -178,7 +179,7 @@ commit.
 
 | Record | What was run | Result |
 |---|---|---|
-| `runs/speed_toggle.md` | the whole converter at 10, 1 and 10 MS/s at tt, ss_cold and ff_hot, converting the eight full-scale and near-threshold levels (extracted front cells, schematic elsewhere), on commit 3b72764, before the output clamps, the larger CMFB capacitors and the replica change | every code right from the third conversion (tt) or second (ss_cold, ff_hot) after the change to 1 MS/s and from the first or second after the change back; the common mode finds no 2 mV settled state at any corner |
+| `runs/speed_toggle.md` | the whole converter at 10, 1 and 10 MS/s at tt, ss_cold and ff_hot, converting the eight full-scale and near-threshold levels (extracted front cells, schematic elsewhere), by `make speed-toggle` on commit 1aae361, whose cells are those of the run of section 1 | every code right from the second conversion (tt, ff_hot) or first (ss_cold) after the change to 1 MS/s and from the first (tt, ss_cold) or second (ff_hot) after the change back; the stage-1 common mode is up to 340 mV from its settled value at the first conversion after a change and finds no 2 mV settled state at any corner |
 | `runs/switch_sweep.md` | on-resistance of the flip, sampling and DAC switches over 0.6 to 1.2 V at ss_cold (schematic), on commit 8b29e18 | every switch within its budget: flip 0.241 kohm against 1, sampling gates 4.82 and 9.62 kohm against 5 and 10, DAC 0.505 kohm |
 | `runs/trim_mirror_mult.md` | bias_trim with 30 mismatch samples at each corner, before and after mult on the bias cell's unit lines and the speed switches (schematic) | ib1/imon sigma 0.36 to 0.44% at every corner, three sigma plus the worst trim residual at most 3.63% before and 3.36% after |
 | `runs/trim_mirror_30.txt` | bias_trim with 30 mismatch samples at each corner (schematic), before the changes above | mirror ratio sigma 0.44% at every corner |
@@ -191,9 +192,9 @@ commit.
 Two commands do all the set-up on a fresh machine of this project's image.
 The first runs the main job, the typical 10 MS/s staircase through the whole
 converter from power-up with the model on the same levels, and prints its
-64 codes, its error, the power-up figures and the model's difference; while
-it runs (about 15 minutes) it prints its step and the simulated time every
-30 s. The second runs the Tcl tests and the sign-off of every
+64 codes, its error, the power-up time and the model's difference; while
+it runs (about 20 minutes) it prints the simulated time of the staircase
+and the step of the model's block runs beside it every 30 s. The second runs the Tcl tests and the sign-off of every
 configuration in `signoff/`.
 
     make sim
@@ -251,41 +252,50 @@ logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs) | tt, ss_cold, ff_hot (26.9, 27.8 and 26.0 wall-clock minutes) | 79.7 |
-| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 49.1 |
-| stress (six stages, overrange levels, every node for the rails) | tt, ss_cold, ff_hot | 26.3 |
-| staircase_1msps (20 ns step, with the speed changes) | tt | 23.9 |
-| mdac1_loop | tt, ss_cold, ff_hot | 14.7 |
-| comparator_offset (three input common modes) | 30 samples at each corner | 8.1 |
-| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 6.0 |
+| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs beside it) | tt, ss_cold, ff_hot (25.8, 26.6 and 24.8 wall-clock minutes) | 77.8 |
+| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 50.9 |
+| stress (from a supply ramp, 0.2 ns step, every device and every node) | tt, ss_cold, ff_hot (10.8, 10.9 and 10.3 wall-clock minutes) | 31.6 |
+| staircase_1msps (20 ns step, with the speed changes) | tt | 23.3 |
+| mdac1_loop (1 ns step) | tt, ss_cold, ff_hot | 13.3 |
+| comparator_offset (three input common modes) | 30 samples at each corner | 10.5 |
+| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 5.8 |
 | residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.4 |
 | speed_dip | tt, ss_cold, ff_hot | 0.3 |
 | bias_trim | 20 samples at each corner | 0.1 |
 | bias_startup | tt, ss_cold, ff_hot | 0.1 |
-| all ngspice | | 208.6 |
+| all ngspice | | 214.1 |
 
-`make check` took 2,412 s (40.2 minutes) of wall time on 8 cores, and with
-the flow all of it is about 211 CPU minutes. Both miss their aims (30
-minutes and 160 CPU minutes), and on 2 cores the run would take about 106
-minutes, close to CI's limit of 120 (section 5). The 10 MS/s
-staircase is the longest single run (27.8 wall-clock minutes at its
-slowest corner), because it now starts from a supply ramp and carries 24
-warm-up conversions besides its 64 levels and the model's block runs, so
-the aim of 20 CPU minutes for one run is missed by it. Every ngspice run
-uses one thread. The staircase decks set the ngspice variable xtrtol to 7,
-because a deck with a co-simulated block otherwise runs with trtol = 1.
+`make check` took 2,307 s (38.5 minutes) of wall time on 8 cores: the
+sign-off's specification check took 1,598 s, its faults 670 s, and the
+front cell's configuration and the tests the rest. With the flow all of it
+is about 216 CPU minutes. Both miss their aims (30 minutes and 160 CPU
+minutes), and on 2 cores the run would take about 108 minutes, inside CI's
+limit of 120 but with little room (section 5). The 10 MS/s staircase is
+the longest single run (26.6 wall-clock minutes at its slowest corner).
+The sign-off gives each of the four planted faults a quarter of the cores,
+so the model fault's nine runs take two at a time, about 11 minutes after
+every bench has ended, while the other three faults end within seconds.
+
+The same runs take less time on a quieter machine: the tt staircase took
+19.5 and 21.2 wall-clock minutes in two runs of `signoff sim` with three
+to six other simulations beside it, and the model's residue deck at tt took 113 CPU seconds beside five other
+runs, where it took 2.7 wall-clock minutes at tt sample 1 in the CI of
+section 1. The cuts tried in this release are in design notes 3.29 and 4.24 to 4.27: a longer step in the
+stress bench (it raised the peaks) and in the whole-core decks (no
+shorter run), solver settings (each moved residues by millivolts or
+flipped decisions), ten warm-up conversions in place of 24 (the common
+mode was then still 41 mV from VCM at ss_cold), the damped trapezoidal
+rule in the staircases (one wrong code at ff_hot together with the shorter
+warm-up), and a 1 ns step in mdac1_loop, which is kept.
+Every ngspice run uses one thread. The staircase decks set the ngspice
+variable xtrtol to 7, because a deck with a co-simulated block otherwise
+runs with trtol = 1.
 
 ## 5. Open points
 
-Beyond the items of `signoff/pending` (the OTA's hold-phase noise in the
-model, the device stress from power-up at ff_hot and the rail excursion at
-tt), the following are open.
+Beyond the item of `signoff/pending` (the OTA's hold-phase noise in the
+model), the following are open.
 
-- The speed toggle record (`runs/speed_toggle.md`) was made on commit
-  3b72764, with the repaired bias but before the output clamps, the larger
-  CMFB capacitors and the wider CMFB replicas, and not repeated on the
-  final tree. The 1 MS/s staircase of every CI run gives the recovery
-  after the change back to 10 MS/s at tt on the final tree.
 - The speed toggle's stage-1 output common mode finds no 2 mV settled
   band within its cycles at any corner (design note 4.19).
 - The front decoder outputs couple to each other and to the late phases
@@ -300,10 +310,11 @@ tt), the following are open.
 - The crossings and the step checks were not repeated on this tree; at the
   ff_hot_low crossing of an earlier tree the hold-loop phase margin at
   10 MS/s was 60.6 degrees against 60 (`runs/crossings.md`).
-- CI misses its cost aims: 211 CPU minutes against 160 and 40.2 minutes
-  of wall time against 30 (section 4), and on 2 cores it would come close
-  to the 120-minute limit. The new checks ride on existing runs, but those
-  runs grew: the 10 MS/s staircase by its power-up, the stress bench by
-  six stages and every node, the model by the fault now in CI. The per-run
-  aim of 20 CPU minutes is missed by the 10 MS/s staircases (about 27
-  each) and the 1 MS/s staircase (24).
+- CI misses its cost aims: 216 CPU minutes against 160 and 38.5 minutes
+  of wall time against 30 (section 4). The per-run aim of 20 CPU minutes
+  is missed by the 10 MS/s staircases (about 26 each) and the 1 MS/s
+  staircase (23).
+- At ff_hot a 10 MS/s staircase with the damped trapezoidal rule and 10
+  warm-up conversions read code 189 for level 49 (197), an error that the
+  correction cannot remove; each change alone gave every code right, and
+  the level was not traced (design note 4.26).
