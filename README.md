@@ -269,8 +269,11 @@ logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 sign-off's specification check took 1,598 s, its faults 670 s, and the
 front cell's configuration and the tests the rest. With the flow all of it
 is about 216 CPU minutes. Both miss their aims (30 minutes and 160 CPU
-minutes), and on 2 cores the run would take about 108 minutes, inside CI's
-limit of 120 but with little room (section 5). The 10 MS/s staircase is
+minutes). A clean-clone CI of commit b16e3a5 pinned to two cores
+(`taskset -c 0,1 bash .ci/run`, 07:14 to 09:01 UTC, its first 40 minutes
+beside another CI on all eight cores) passed with SIGNOFF PASS in 6,458 s
+(107.6 minutes) of make check and 178.7 ngspice CPU minutes, against CI's
+limit of 120 minutes. The 10 MS/s staircase is
 the longest single run (26.6 wall-clock minutes at its slowest corner).
 The sign-off gives each of the four planted faults a quarter of the cores,
 so the model fault's nine runs take two at a time, about 11 minutes after
