@@ -20,7 +20,7 @@ set seed    [expr {[info exists env(SIGNOFF_SEED)] && [string is integer -strict
 # Block runs
 # ---------------------------------------------------------------------------
 if {[catch {
-    set parameters [model_blocks::measure $root $header $netlist $workdir $vdd 1]
+    set parameters [model_blocks::measure $header $netlist $workdir $vdd 1]
 } message]} {
     bench::fail $message
 }

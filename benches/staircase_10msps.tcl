@@ -49,10 +49,11 @@ set control [read_file [file join $root benches staircase.control]]
 set deck [string map [list {.include staircase.control} $control] $deck]
 
 # The model's block runs at the same corner need nothing from the
-# staircase, so they run beside it, each ngspice on one thread. Noise is
-# off, because the transistor run has none.
+# staircase, so they run beside it, one after another and each ngspice on
+# one thread (about 45 s at tt). Noise is off, because the transistor run
+# has none.
 set staircase_job [bench::ngspice_start $workdir staircase $deck]
-if {[catch {model_blocks::measure $root $header $netlist $workdir $vdd 0} parameters]} {
+if {[catch {model_blocks::measure $header $netlist $workdir $vdd 0} parameters]} {
     bench::fail $parameters
 }
 bench::ngspice_wait $staircase_job

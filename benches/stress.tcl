@@ -60,7 +60,7 @@ vinn inn_src 0 [input_wave $levels -1 $ramp]
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-[bench::core_instance ramp]"
+[bench::core_instance]"
 
 # every residue cell
 set scopes [stress::residue_scopes]

@@ -102,15 +102,14 @@ proc bench::parents {root folder} {
 # and the phases start 10 ns after it; with 0 they are up at t = 0 and the
 # phases start at 10 ns.
 proc bench::core_sources {vdd {ramp 0}} {
-    set up [expr {max($ramp, 1e-12)}]
     set lines {}
     foreach {name node value} [list vdd vdd $vdd vspeed speed $vdd vtrim0 trim0 0 \
                                     vtrim1 trim1 0 vtrim2 trim2 0 vtrim3 trim3 $vdd vimon imon 0.9] {
-        lappend lines [bench::rising $name $node $value $ramp $up]
+        lappend lines [bench::rising $name $node $value $ramp]
     }
-    lappend lines "" [bench::rising vrefp_src vrefp_a 1.15 $ramp $up] \
+    lappend lines "" [bench::rising vrefp_src vrefp_a 1.15 $ramp] \
         "lrefp     vrefp_a vrefp_b 2n" "rrefp     vrefp_b vrefp 25" \
-        [bench::rising vrefn_src vrefn_a 0.65 $ramp $up] \
+        [bench::rising vrefn_src vrefn_a 0.65 $ramp] \
         "lrefn     vrefn_a vrefn_b 2n" "rrefn     vrefn_b vrefn 25" ""
     set first [format %.4gn [expr {($ramp + 10e-9) * 1e9}]]
     set second [format %.4gn [expr {($ramp + 60e-9) * 1e9}]]
@@ -121,39 +120,17 @@ proc bench::core_sources {vdd {ramp 0}} {
 }
 
 # A source at VALUE, or rising to it from 0 V over RAMP
-proc bench::rising {name node value ramp up} {
+proc bench::rising {name node value ramp} {
     if {$ramp > 0} {
-        return [format "%-9s %-7s 0 pwl(0 0 %.4gn %s)" $name $node [expr {$up * 1e9}] $value]
+        return [format "%-9s %-7s 0 pwl(0 0 %.4gn %s)" $name $node [expr {$ramp * 1e9}] $value]
     }
     return [format "%-9s %-7s 0 %s" $name $node $value]
 }
 
-# The core. With START "set" it begins from a set state: every CMFB
-# control node near its settled value and every residue at the common
-# mode. The model's block runs keep this .ic to save the warm-up that a
-# start from the operating point needs. With START "ramp" there is no .ic,
-# for a deck whose supply rises from 0 V (core_sources with a ramp): the
-# stress bench, which judges the power-up.
-proc bench::core_instance {{start set}} {
-    set core "xcore vdd 0 vinp vinn vrefp vrefn phi1 phi2 speed trim0 trim1 trim2 trim3 imon
+# The core with no initial condition, for a deck whose supply rises from
+# 0 V (core_sources with a ramp), as on a chip.
+proc bench::core_instance {} {
+    return "xcore vdd 0 vinp vinn vrefp vrefn phi1 phi2 speed trim0 trim1 trim2 trim3 imon
 + q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo f0 f1 f2 lumpa_core
 "
-    switch -- $start {
-        ramp {
-            return $core
-        }
-        set {
-            return "$core
-.ic v(xcore.xs1.xres.xota_vctrl)=0.75 v(xcore.xs2.xres.xota_vctrl)=0.75
-.ic v(xcore.xs3.xota.vctrl)=0.75 v(xcore.xs4.xota.vctrl)=0.75
-.ic v(xcore.xs5.xota.vctrl)=0.75 v(xcore.xs6.xota.vctrl)=0.75
-.ic v(xcore.r1p)=0.9 v(xcore.r1n)=0.9 v(xcore.r2p)=0.9 v(xcore.r2n)=0.9
-.ic v(xcore.r3p)=0.9 v(xcore.r3n)=0.9 v(xcore.r4p)=0.9 v(xcore.r4n)=0.9
-.ic v(xcore.r5p)=0.9 v(xcore.r5n)=0.9 v(xcore.r6p)=0.9 v(xcore.r6n)=0.9
-"
-        }
-        default {
-            error "bench: core start $start is neither set nor ramp"
-        }
-    }
 }

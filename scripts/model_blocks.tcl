@@ -36,11 +36,41 @@ proc model_blocks::periods {} {
     return [expr {$warm + [llength $levels] + $drain}]
 }
 
-# The whole core at 10 MS/s with held levels. Each level is set in the
-# middle of the phi2 before the phi1 that samples it. The core starts from
-# the set state of bench::core_instance (.ic on the control nodes and
-# residues), which keeps the run to two warm-up periods.
-proc model_blocks::residue_deck {header netlist parents vdd} {
+# The decision that ideal comparators take in each stage for the sample of
+# each period, as a dict of lists by stage: thresholds at +-VREF/4 and
+# residues 2 v - D VREF with the nominal VREF of 0.5 V. Periods past the
+# last level hold it, as the input source does.
+proc model_blocks::decisions {} {
+    variable levels
+    variable warm
+    set all [concat [lrepeat $warm 0.0] $levels]
+    set result {}
+    for {set p 0} {$p < [periods]} {incr p} {
+        set v [lindex $all [expr {min($p, [llength $all] - 1)}]]
+        for {set k 1} {$k <= 6} {incr k} {
+            set d [expr {$v > 0.125 ? 1 : ($v < -0.125 ? -1 : 0)}]
+            dict lappend result $k $d
+            set v [expr {2 * $v - $d * 0.5}]
+        }
+    }
+    return $result
+}
+
+# The six residue stages at 10 MS/s with held levels: the bias generator,
+# the ladder and the clock generator of the core, the two front residue
+# cells and the four rear MDACs with their OTAs, wired and loaded as in the
+# core. The comparators and decoders, which are most of the core's
+# transistors, are left out: each stage's DAC takes the decision of
+# model_blocks::decisions through its late hold phase, as the decoder
+# gates it, and each stage input carries the gates of its two comparators
+# (the flash input its three and its load capacitors). The comparators'
+# own errors reach the model through the threshold run. Each level is set
+# in the middle of the phi2 before the phi1 that samples it, and each
+# decision changes 25 ns after its stage's hold phase ends. The run starts
+# from a set state (every CMFB control node near its settled value and
+# every residue at the common mode), which keeps it to two warm-up periods.
+# EXTRACTED names the nets inside the front cell as Magic's netlist does.
+proc model_blocks::residue_deck {header netlist vdd extracted} {
     variable levels
     variable warm
     variable period
@@ -58,6 +88,45 @@ proc model_blocks::residue_deck {header netlist parents vdd} {
         lappend negative_points $t [format %.5f [expr {1.8 - $v}]]
     }
     set stop [expr {$start + [periods] * $period}]
+    set decisions [decisions]
+
+    # stages: odd ones sample on phi1 and hold on phi2, even ones the reverse
+    set stages {}
+    set controls {}
+    set sets {}
+    for {set k 1} {$k <= 6} {incr k} {
+        set in [expr {$k == 1 ? "vinp vinn" : "r[expr {$k - 1}]p r[expr {$k - 1}]n"}]
+        set phases [expr {$k % 2 ? "p1e p1eb p1l p1lb p2e p2eb p2l" : "p2e p2eb p2l p2lb p1e p1eb p1l"}]
+        set hl [lindex $phases end]
+        set dac "ahi$k ahib$k alo$k alob$k bhi$k bhib$k blo$k blob$k"
+        if {$k <= 2} {
+            lappend stages "x$k vdd 0 $in r${k}p r${k}n r${k}p r${k}n vrefp vrefn tap4 vcmi ib$k\n+ $phases $dac lumpa_residue_front"
+            lappend sets [expr {$extracted ? "v(x$k.xota_vctrl)=0.75" : "v(x$k.xota.vctrl)=0.75"}]
+        } else {
+            lappend stages "xm$k vdd 0 $in top${k}p top${k}n r${k}p r${k}n vrefp vrefn vcmi $phases\n+ $dac lumpa_mdac_rear" \
+                "xo$k vdd 0 top${k}n top${k}p r${k}p r${k}n tap4 ib$k [lrange $phases 0 1] [lrange $phases 4 5] lumpa_ota_rear"
+            lappend sets "v(xo$k.vctrl)=0.75"
+        }
+        lappend sets "v(r${k}p)=0.9 v(r${k}n)=0.9"
+        lappend stages "cw_r${k}p r${k}p 0 15f" "cw_r${k}n r${k}n 0 15f"
+
+        # decision of each period, changed 25 ns after the stage's hold phase
+        set up "0 [expr {[lindex [dict get $decisions $k] 0] == 1}]"
+        set dn "0 [expr {[lindex [dict get $decisions $k] 0] == -1}]"
+        for {set p 1} {$p < [periods]} {incr p} {
+            set t [expr {([hold_end $k [expr {$p - 1}]] + 25e-9) * 1e9}]
+            set d [lindex [dict get $decisions $k] $p]
+            set before [lindex [dict get $decisions $k] $p-1]
+            append up [format " %.4gn %d %.4gn %d" $t [expr {$before == 1}] [expr {$t + 1}] [expr {$d == 1}]]
+            append dn [format " %.4gn %d %.4gn %d" $t [expr {$before == -1}] [expr {$t + 1}] [expr {$d == -1}]]
+        }
+        set gate "max(0, min($vdd, v($hl)))"
+        lappend controls "vup$k up$k 0 pwl($up)" "vdn$k dn$k 0 pwl($dn)" \
+            "bahi$k ahi$k 0 v = $gate * (1 - v(dn$k))" "bahib$k ahib$k 0 v = $vdd - $gate * (1 - v(dn$k))" \
+            "balo$k alo$k 0 v = $gate * v(dn$k)" "balob$k alob$k 0 v = $vdd - $gate * v(dn$k)" \
+            "bbhi$k bhi$k 0 v = $gate * v(up$k)" "bbhib$k bhib$k 0 v = $vdd - $gate * v(up$k)" \
+            "bblo$k blo$k 0 v = $gate * (1 - v(up$k))" "bblob$k blob$k 0 v = $vdd - $gate * (1 - v(up$k))"
+    }
 
     set measures {}
     for {set p 1} {$p < [periods]} {incr p} {
@@ -65,12 +134,14 @@ proc model_blocks::residue_deck {header netlist parents vdd} {
             set t_end [hold_end $k $p]
             if {$t_end > $stop - 2e-9} continue
             set t_in [hold_end [expr {$k - 1}] $p]
+            set d [lindex [dict get $decisions $k] $p]
+            # the comparator outputs that give this decision (model_fit::decision)
+            set q_hi [expr {$d == 1 ? $vdd : 0}]
+            set q_lo [expr {$d >= 0 ? $vdd : 0}]
             lappend measures \
                 "meas tran v_in find residue[expr {$k - 1}] at=[format %.4g $t_in]" \
-                "meas tran q_hi find v(q${k}hi) at=[format %.4g [expr {$t_end - 5e-9}]]" \
-                "meas tran q_lo find v(q${k}lo) at=[format %.4g [expr {$t_end - 5e-9}]]" \
                 "meas tran v_out find residue$k at=[format %.4g $t_end]" \
-                "echo \"model_point $k $p \$&v_in \$&q_hi \$&q_lo \$&v_out\""
+                "echo \"model_point $k $p \$&v_in $q_hi $q_lo \$&v_out\""
         }
         set t_ref [expr {$start + $p * $period + 40e-9}]
         lappend measures \
@@ -78,10 +149,9 @@ proc model_blocks::residue_deck {header netlist parents vdd} {
             "echo \"model_reference $p \$&ref\""
     }
 
-    return "* model block run, whole core with held levels
+    return "* model block run, the six residue stages with held levels
 .include \"$header\"
 .include \"$netlist\"
-.include \"$parents\"
 
 [bench::core_sources $vdd]
 vinp inp_src 0 pwl($points)
@@ -89,39 +159,67 @@ vinn inn_src 0 pwl($negative_points)
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
-[bench::core_instance]
-* latch outputs reach the logic over about 200 um of wire
-cq1hi q1hi 0 10f
-cq1lo q1lo 0 10f
-cq2hi q2hi 0 10f
-cq2lo q2lo 0 10f
-cq3hi q3hi 0 10f
-cq3lo q3lo 0 10f
-cq4hi q4hi 0 10f
-cq4lo q4lo 0 10f
-cq5hi q5hi 0 10f
-cq5lo q5lo 0 10f
-cq6hi q6hi 0 10f
-cq6lo q6lo 0 10f
-cf0 f0 0 10f
-cf1 f1 0 10f
-cf2 f2 0 10f
+xbias  vdd 0 speed trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 ib5 ib6 imon vcmi lumpa_bias
+xlad   0 vrefp vrefn tap2 tap3 tap4 tap5 tap6 lumpa_ladder
+xclock vdd 0 phi1 phi2 p1e p1eb p1l p1lb p2e p2eb p2l p2lb lumpa_clockgen
 
+* wire loads of the core's lines
+cw_p1e   p1e   0 90f
+cw_p1eb  p1eb  0 90f
+cw_p1l   p1l   0 90f
+cw_p1lb  p1lb  0 90f
+cw_p2e   p2e   0 90f
+cw_p2eb  p2eb  0 90f
+cw_p2l   p2l   0 90f
+cw_p2lb  p2lb  0 90f
+cw_refp  vrefp 0 90f
+cw_refn  vrefn 0 90f
+cw_tap3  tap3  0 90f
+cw_tap4  tap4  0 90f
+cw_tap5  tap5  0 90f
+cw_vcmi  vcmi  0 90f
 
-.save vinp vinn vrefp vrefn q1hi q1lo q2hi q2lo q3hi q3lo q4hi q4lo q5hi q5lo q6hi q6lo
-.save xcore.r1p xcore.r1n xcore.r2p xcore.r2n xcore.r3p xcore.r3n
-.save xcore.r4p xcore.r4n xcore.r5p xcore.r5n xcore.r6p xcore.r6n
+[join $stages \n]
+
+* gates of the two comparators on each stage input (5/0.45 um each, about
+* 10 fF with the tail off), three on the flash input with its 1 pF load
+* capacitors, and three decoder NAND3 inputs on each late hold phase
+cg_inp vinp 0 20f
+cg_inn vinn 0 20f
+cg_r1p r1p 0 20f
+cg_r1n r1n 0 20f
+cg_r2p r2p 0 20f
+cg_r2n r2n 0 20f
+cg_r3p r3p 0 20f
+cg_r3n r3n 0 20f
+cg_r4p r4p 0 20f
+cg_r4n r4n 0 20f
+cg_r5p r5p 0 20f
+cg_r5n r5n 0 20f
+cg_r6p r6p 0 30f
+cg_r6n r6n 0 30f
+xfloadp r6p 0 sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+xfloadn r6n 0 sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76
+cg_p1l p1l 0 40f
+cg_p2l p2l 0 40f
+
+* decisions and DAC switch controls
+[join $controls \n]
+
+.ic [join $sets " "]
+
+.save vinp vinn vrefp vrefn r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n
 .option klu pivrel=0.1
 .tran 1n [format %.4gn [expr {$stop * 1e9}]]
 .control
 run
 let residue0 = v(vinp) - v(vinn)
-let residue1 = v(xcore.r1p) - v(xcore.r1n)
-let residue2 = v(xcore.r2p) - v(xcore.r2n)
-let residue3 = v(xcore.r3p) - v(xcore.r3n)
-let residue4 = v(xcore.r4p) - v(xcore.r4n)
-let residue5 = v(xcore.r5p) - v(xcore.r5n)
-let residue6 = v(xcore.r6p) - v(xcore.r6n)
+let residue1 = v(r1p) - v(r1n)
+let residue2 = v(r2p) - v(r2n)
+let residue3 = v(r3p) - v(r3n)
+let residue4 = v(r4p) - v(r4n)
+let residue5 = v(r5p) - v(r5n)
+let residue6 = v(r6p) - v(r6n)
 let reference = v(vrefp) - v(vrefn)
 [join $measures \n]
 .endc
@@ -317,26 +415,21 @@ proc model_blocks::noise_fit {text} {
 # All parameters of one corner and sample
 # ---------------------------------------------------------------------------
 # Runs the residue deck, the threshold deck and, with noise set, the noise
-# deck in the folder, side by side since none needs another, and returns
-# the parameters. Without noise every stage's noise is zero, as the
-# comparison with the transistors needs.
-proc model_blocks::measure {root header netlist workdir vdd with_noise} {
-    set parents [bench::parents $root $workdir]
-    set residue [bench::ngspice_start $workdir model_residue [residue_deck $header $netlist $parents $vdd]]
-    set thresholds [bench::ngspice_start $workdir model_thresholds [threshold_deck $header $netlist $vdd]]
-    if {$with_noise} {
-        set handle [open $netlist r]
-        set extracted [regexp {xmdac_bsap} [read $handle]]
-        close $handle
-        set noise [bench::ngspice_start $workdir model_noise [noise_deck $header $netlist $vdd $extracted]]
-    }
-    set parameters [fit [bench::ngspice_wait $residue]]
-    set parameters [dict merge $parameters [threshold_fit [bench::ngspice_wait $thresholds]]]
+# deck in the folder, one after another: each ngspice takes one thread, and
+# sign-off gives a bench one core. Returns the parameters. Without noise
+# every stage's noise is zero, as the comparison with the transistors
+# needs.
+proc model_blocks::measure {header netlist workdir vdd with_noise} {
+    set handle [open $netlist r]
+    set extracted [regexp {xmdac_bsap} [read $handle]]
+    close $handle
+    set parameters [fit [bench::ngspice $workdir model_residue [residue_deck $header $netlist $vdd $extracted]]]
+    set parameters [dict merge $parameters [threshold_fit [bench::ngspice $workdir model_thresholds [threshold_deck $header $netlist $vdd]]]]
 
     set front 0.0
     set rear 0.0
     if {$with_noise} {
-        lassign [noise_fit [bench::ngspice_wait $noise]] front rear
+        lassign [noise_fit [bench::ngspice $workdir model_noise [noise_deck $header $netlist $vdd $extracted]]] front rear
     }
     for {set k 1} {$k <= 6} {incr k} {
         dict set parameters noise$k [expr {$k <= 2 ? $front : $rear}]

@@ -35,7 +35,7 @@ while kill -0 "$pid" 2>/dev/null; do
         fi
         # the model's block runs go on beside it
         if running model_residue.sp; then
-            step="$step; block runs: held levels through the core"
+            step="$step; block runs: held levels through the six stages"
         elif running model_thresholds.sp; then
             step="$step; block runs: comparator trip points"
         elif [ -f "$folder/model_thresholds.log" ]; then

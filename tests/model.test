@@ -8,6 +8,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 source [file join $root scripts model_blocks.tcl]
 source [file join $root scripts staircase.tcl]
+source [file join $root scripts bench.tcl]
 
 # Ideal stages: gain 2, full weight, thresholds at +-VREF/4 and the flash
 # at -VREF/2, 0 and +VREF/2
@@ -79,6 +80,51 @@ test model-6 {an unknown parameter stops the model} -body {
     dict set parameters slope1 1.0
     staircase_codes $parameters
 } -returnCodes error -match glob -result {*unknown parameter*}
+
+# ---------------------------------------------------------------------------
+# Residue block run
+# ---------------------------------------------------------------------------
+test decisions-1 {ideal stages decide a held level as worked by hand} -body {
+    # 0.427 V: 0.354, 0.208, -0.084, -0.168, 0.164 V after stages 1 to 5
+    set decisions [model_blocks::decisions]
+    lmap k {1 2 3 4 5 6} {lindex [dict get $decisions $k] 3}
+} -result {1 1 1 0 -1 1}
+
+test decisions-2 {every stage sees at least two decisions, as the fit needs} -body {
+    set decisions [model_blocks::decisions]
+    lmap k {1 2 3 4 5 6} {expr {[llength [lsort -unique [dict get $decisions $k]]] >= 2}}
+} -result {1 1 1 1 1 1}
+
+test residue-deck-1 {each point carries the decision that the deck applies} -body {
+    set deck [model_blocks::residue_deck header.spice cells.spice 1.8 1]
+    set decisions [model_blocks::decisions]
+    set wrong 0
+    set count 0
+    foreach {- k p hi lo} [regexp -all -inline {model_point (\d) (\d+) \S+ (\S+) (\S+)} $deck] {
+        incr count
+        if {[model_fit::decision $hi $lo] != [lindex [dict get $decisions $k] $p]} {
+            incr wrong
+        }
+    }
+    list $count $wrong
+} -result {45 0}
+
+test residue-deck-2 {each decision changes outside its stage's hold phase} -body {
+    set deck [model_blocks::residue_deck header.spice cells.spice 1.8 1]
+    set inside 0
+    foreach {- k points} [regexp -all -inline {vup(\d) up\d 0 pwl\(([^)]*)\)} $deck] {
+        foreach {t v} [lrange $points 2 end] {
+            set t [expr {[string trimright $t n] * 1e-9}]
+            for {set p 0} {$p < [model_blocks::periods]} {incr p} {
+                set end [model_blocks::hold_end $k $p]
+                if {$t > $end - 46e-9 && $t < $end + 1e-9} {
+                    incr inside
+                }
+            }
+        }
+    }
+    set inside
+} -result 0
 
 # ---------------------------------------------------------------------------
 # Comparator searches
