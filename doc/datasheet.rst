@@ -152,7 +152,7 @@ residue cells at every corner.
 
 The table below gives each figure over the three corners. Unless a row
 says otherwise, every figure comes from the sign-off run of the clean-clone
-CI of commit 1a94666 (`bash .ci/run`, 2026-12-22 06:20 UTC), which ended with
+CI of commit 499cefa (`bash .ci/run`, 2026-12-22 14:35 UTC), which ended with
 SIGNOFF PASS for lumpa.toml and for lumpa_residue_front.toml. The source column says whether a figure comes from the
 transistors (front residue cells extracted from their layout, every other
 block from its schematic), from the extracted cell alone, or from the
@@ -182,9 +182,9 @@ the mismatch samples where the row has them.
      - ±1 LSB
      - transistors, tt only
    * - DNL by sine histogram, 10 MS/s, 3 mismatch samples a corner
-     - 0.060 LSB
-     - 0.124 LSB
-     - 0.277 LSB
+     - 0.043 LSB
+     - 0.133 LSB
+     - 0.265 LSB
      - ±0.6 LSB
      - model
    * - Missing codes
@@ -194,9 +194,9 @@ the mismatch samples where the row has them.
      - 0
      - model
    * - SNDR at 629 kHz, 0.5 dB below full scale
-     - 48.86 dB
-     - 49.22 dB
-     - 49.41 dB
+     - 49.06 dB
+     - 49.35 dB
+     - 49.42 dB
      - ≥ 47 dB (stretch)
      - model, noise estimated from .noise (section 4.1)
    * - Model against transistor codes, 64 levels
@@ -321,7 +321,8 @@ thresholds that the last residue exceeds. The decisions reach the product
 correction logic (rtl/lumpa_correct.sv) at the instants the converter
 gives them. Every parameter comes from block runs at the corner and
 mismatch sample of the run (scripts/model_blocks.tcl): a transient of the
-whole core with held levels for gain, weight and offset, a successive
+six residue stages with held levels and the decisions of ideal comparators
+for gain, weight and offset, a successive
 approximation of every comparator's trip point with the ladder, and .noise.
 The table gives the parameters of the agreement runs at tt, without
 mismatch.
@@ -335,9 +336,9 @@ mismatch.
      - Offset
      - Thresholds
    * - 1
-     - 1.9984
+     - 1.9983
      - 0.9997
-     - 0.08 mV
+     - 0.09 mV
      - ±118.4 mV
    * - 2
      - 1.9976
@@ -345,23 +346,23 @@ mismatch.
      - 0.09 mV
      - ±117.2 mV
    * - 3
-     - 1.9975
-     - 0.9987
+     - 1.9971
+     - 0.9985
      - 0.00 mV
      - ±118.4 mV
    * - 4
-     - 1.9972
-     - 0.9985
-     - 0.00 mV
+     - 1.9968
+     - 0.9983
+     - −0.01 mV
      - ±117.2 mV
    * - 5
-     - 1.9971
-     - 0.9985
+     - 1.9967
+     - 0.9983
      - −0.01 mV
      - ±118.4 mV
    * - 6
-     - 1.9938
-     - 0.9969
+     - 1.9924
+     - 0.9964
      - 0.00 mV
      - ±117.2 mV
    * - flash

@@ -653,8 +653,8 @@ and its fix. Figures are from schematic simulations at the corner named.
    The model's block runs of the 10 MS/s staircase use nothing of the
    transistor staircase, so the bench starts them while the staircase
    runs, each ngspice on one thread, and waits for both. The core's
-   parents file, which both decks include, is written aside and renamed,
-   so that one run never reads it half written.
+   parents file is written aside and renamed, so that no run reads it half
+   written; since note 4.28 only the staircase deck includes it.
 
 4.26 One code of the ff_hot staircase under two changes together
    The 10 MS/s staircase at ff_hot with xmu = 0.4 and 10 warm-up
@@ -679,6 +679,38 @@ and its fix. Figures are from schematic simulations at the corner named.
    1.5 ns or 2 ns maximum step took 123 s. None was kept. mdac1_loop runs at a 1 ns step in place of 0.5 ns, with its
    twenty periods; ten periods left its 1 MS/s gain at ff_hot 0.57 dB
    high.
+
+4.28 Residue block run on the six stages
+   The model's residue deck simulated the whole core, whose 15
+   comparators and six decoders hold more than half of its transistors
+   and whose latch decisions force the shortest steps. The deck now holds
+   the six residue stages with the core's bias generator, ladder, clock
+   generator and wire loads, and applies to each stage's DAC switches the
+   decision that ideal comparators take for the held level, gated by the
+   stage's late hold phase as the decoder gates it. Each stage input
+   carries 10 fF for each comparator gate, and the last residue the flash
+   load capacitors. On copies of the run folders of
+   `signoff sim signoff/lumpa.toml model` (commit 3a225a9), the deck took
+   27.8 CPU seconds at tt without mismatch, where the whole core took 75,
+   and 27 to 39 s at ss_cold and ff_hot samples, where it took 88 to 149
+   s. At tt without mismatch every gain, weight and offset of stages 1
+   and 2 came out within 7e-5 and 5 uV of the whole-core run, stages 3 to
+   5 within 4e-4 in gain, and stage 6 within 1.4e-3. Under mismatch the
+   two decks give the rear stages other offsets, because ngspice draws
+   each device's mismatch in the order of the netlist, and the whole core
+   draws for the comparators and decoders of stage 1 before stage 2; each
+   deck is a sample of its own. The planted front DAC fault still reads
+   132 missing codes at tt. The comparators' errors reach the model through
+   the threshold run, as before.
+
+4.29 Runs beside runs
+   The sign-off gives each bench run one core, and a bench that started
+   its decks side by side ran more ngspice processes than the machine has
+   cores. Sixteen copies of the model's residue deck on the eight cores
+   took 108 CPU seconds each, where eight took 78 and one alone 75. The
+   model bench now runs its three decks one after another. The 10 MS/s
+   staircase still starts the block runs beside its transistor run, since
+   they now take under a minute of its 15 to 26.
 
 5. Real-number model
 ====================

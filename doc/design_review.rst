@@ -385,7 +385,11 @@ of the README.
        stress with the overrange and the rails on one stress run, the
        speed change on the 1 MS/s staircase; the full speed toggles are
        recorded runs. The model's block runs go beside the staircase.
-       CI still misses its cost aims (README, section 4).
+       The model's residue block run holds the six residue stages with
+       ideal decisions in place of the whole core, and a bench runs its
+       decks one after another (design notes 4.28 and 4.29), which
+       brought CI to 139.7 ngspice CPU minutes and 23.9 minutes of wall
+       time on 8 cores.
      - the CPU report of the final clean-clone run (README, section 4)
    * - U4
      - The stage-1 calibration cannot measure the weights at zero input.

@@ -22,8 +22,8 @@ simulates.
 ## 1. Results
 
 The figures below come from the sign-off run of the clean-clone CI of
-commit 1a94666 (`bash .ci/run` in a fresh clone with an empty HOME and a
-copy of the shared documents beside it, 8 cores, started 2026-12-22 06:20 UTC),
+commit 499cefa (`bash .ci/run` in a fresh clone with an empty HOME and a
+copy of the shared documents beside it, 8 cores, started 2026-12-22 14:35 UTC),
 read from its run folders and its report. It ended with SIGNOFF PASS for
 lumpa.toml (29 of 29 rows, 4 of 4 faults) and for lumpa_residue_front.toml,
 and .ci/run with 233 passed, 0 failed. Stages 1 and 2 of every converter bench simulate
@@ -42,9 +42,9 @@ samples for the comparator offset.
 | Staircase error, 10 MS/s (transistors) | 1 LSB | 0.000 LSB | 0.000 LSB | 0.000 LSB |
 | Staircase error, 1 MS/s (transistors) | 1 LSB | 0.000 LSB | | |
 | Model against transistor codes, 10 MS/s staircase | 1 LSB | 0 | 0 | 0 |
-| DNL by sine histogram, 3 samples (model) | 0.6 LSB | 0.124 LSB | 0.114 LSB | 0.277 LSB |
+| DNL by sine histogram, 3 samples (model) | 0.6 LSB | 0.133 LSB | 0.121 LSB | 0.265 LSB |
 | Missing codes, 3 samples (model) | 0 | 0 | 0 | 0 |
-| SNDR, 3 samples, stretch (model, noise from .noise) | 47 dB | 49.22 dB | 49.23 dB | 48.86 dB |
+| SNDR, 3 samples, stretch (model, noise from .noise) | 47 dB | 49.35 dB | 49.39 dB | 49.06 dB |
 | Power, 10 MS/s (transistors) | 12 mW | 3.13 mW | | |
 | Power, 1 MS/s (transistors) | 1.8 mW | 0.73 mW | | |
 | Stage-1 OTA DC gain, 10 MS/s bias (extracted) | 60 dB | 67.6 dB | 67.9 dB | 64.1 dB |
@@ -134,9 +134,12 @@ offset, with its noise added at its input, and the decisions reach the
 product correction logic, `rtl/lumpa_correct.sv`, at the instants the
 converter gives them. The command bench `model` (`benches/model.tcl`) makes
 three block runs at its corner and mismatch sample through the netlist that
-signoff gives it (`scripts/model_blocks.tcl`): the whole core with held
-levels, whose residues give each stage's gain, DAC weight and offset by a
-least-squares fit (`scripts/model_fit.tcl`); a successive approximation of
+signoff gives it (`scripts/model_blocks.tcl`), one after another: the six
+residue stages with the core's bias generator, ladder and clock generator,
+held levels and the decisions of ideal comparators applied through each
+stage's late hold phase, whose residues give each stage's gain, DAC weight
+and offset by a least-squares fit (`scripts/model_fit.tcl`); a successive
+approximation of
 every comparator's trip point with the ladder; and .noise of a front and a
 rear stage held in the sampling phase, integrated to the sampled kT/C noise.
 It then runs the model in Icarus on a coherent sine of 65,536 conversions
@@ -252,47 +255,48 @@ logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs beside it) | tt, ss_cold, ff_hot (25.8, 26.6 and 24.8 wall-clock minutes) | 77.8 |
-| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 50.9 |
-| stress (from a supply ramp, 0.2 ns step, every device and every node) | tt, ss_cold, ff_hot (10.8, 10.9 and 10.3 wall-clock minutes) | 31.6 |
-| staircase_1msps (20 ns step, with the speed changes) | tt | 23.3 |
-| mdac1_loop (1 ns step) | tt, ss_cold, ff_hot | 13.3 |
-| comparator_offset (three input common modes) | 30 samples at each corner | 10.5 |
-| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 5.8 |
+| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs beside it) | tt, ss_cold, ff_hot (18.5, 19.3 and 17.9 wall-clock minutes) | 57.3 |
+| stress (from a supply ramp, 0.2 ns step, every device and every node) | tt, ss_cold, ff_hot (7.6, 8.2 and 7.8 wall-clock minutes) | 23.3 |
+| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 19.6 |
+| staircase_1msps (20 ns step, with the speed changes) | tt | 17.2 |
+| mdac1_loop (1 ns step) | tt, ss_cold, ff_hot | 10.9 |
+| comparator_offset (three input common modes) | 30 samples at each corner | 5.3 |
+| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 5.3 |
 | residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.4 |
-| speed_dip | tt, ss_cold, ff_hot | 0.3 |
+| speed_dip | tt, ss_cold, ff_hot | 0.2 |
 | bias_trim | 20 samples at each corner | 0.1 |
 | bias_startup | tt, ss_cold, ff_hot | 0.1 |
-| all ngspice | | 214.1 |
+| all ngspice | | 139.7 |
 
-`make check` took 2,307 s (38.5 minutes) of wall time on 8 cores: the
-sign-off's specification check took 1,598 s, its faults 670 s, and the
+`make check` took 1,434 s (23.9 minutes) of wall time on 8 cores: the
+sign-off's specification check took 1,159 s, its faults 242 s, and the
 front cell's configuration and the tests the rest. With the flow all of it
-is about 216 CPU minutes. Both miss their aims (30 minutes and 160 CPU
-minutes). A clean-clone CI of commit b16e3a5 pinned to two cores
-(`taskset -c 0,1 bash .ci/run`, 07:14 to 09:01 UTC, its first 40 minutes
-beside another CI on all eight cores) passed with SIGNOFF PASS in 6,458 s
-(107.6 minutes) of make check and 178.7 ngspice CPU minutes, against CI's
-limit of 120 minutes. The 10 MS/s staircase is
-the longest single run (26.6 wall-clock minutes at its slowest corner).
-The sign-off gives each of the four planted faults a quarter of the cores,
-so the model fault's nine runs take two at a time, about 11 minutes after
-every bench has ended, while the other three faults end within seconds.
+is about 142 CPU minutes of ngspice and OpenROAD, within the aims of 160
+CPU minutes and 30 minutes. The model's Icarus runs and histograms, which
+the sampler does not count either, took about 23 seconds of a 64-second
+model run at tt outside CI, so about 7 CPU minutes over its 18 runs. The 10 MS/s staircase is
+the longest single run (19.3 wall-clock minutes at ss_cold). The sign-off
+gives each of the four planted faults a quarter of the cores, so the
+model fault's nine runs take two at a time, about 4 minutes after every
+bench has ended, while the other three faults end within seconds.
 
-The same runs take less time on a quieter machine: the tt staircase took
-19.5 and 21.2 wall-clock minutes in two runs of `signoff sim` with three
-to six other simulations beside it, and the model's residue deck at tt took 113 CPU seconds beside five other
-runs, where it took 2.7 wall-clock minutes at tt sample 1 in the CI of
-section 1. The cuts tried in this release are in design notes 3.29 and 4.24 to 4.27: a longer step in the
-stress bench (it raised the peaks) and in the whole-core decks (no
-shorter run), solver settings (each moved residues by millivolts or
-flipped decisions), ten warm-up conversions in place of 24 (the common
-mode was then still 41 mV from VCM at ss_cold), the damped trapezoidal
-rule in the staircases (one wrong code at ff_hot together with the shorter
-warm-up), and a 1 ns step in mdac1_loop, which is kept.
-Every ngspice run uses one thread. The staircase decks set the ngspice
-variable xtrtol to 7, because a deck with a co-simulated block otherwise
-runs with trtol = 1.
+Two changes brought CI within its aims (design notes 4.28 and 4.29). The
+model's residue block run simulates the six residue stages with ideal
+decisions in place of the whole core, about a third of the CPU time with
+the same parameters within 1e-4 at tt. The model bench runs its block runs
+one after another, where it started three ngspice processes on the one
+core that the sign-off gives a bench: with more ngspice processes than
+cores every run took up to 1.4 times the CPU time. The clean-clone CI of
+commit 1a94666, before both changes, took 214.1 ngspice CPU minutes and
+2,307 s. Earlier cuts that were tried and not kept are in design notes
+3.29 and 4.24 to 4.27: a longer step in the stress bench (it raised the
+peaks) and in the whole-core decks (no shorter run), solver settings (each
+moved residues by millivolts or flipped decisions), ten warm-up
+conversions in place of 24 (the common mode was then still 41 mV from VCM
+at ss_cold), and the damped trapezoidal rule in the staircases (one wrong
+code at ff_hot together with the shorter warm-up). Every ngspice run uses
+one thread. The staircase decks set the ngspice variable xtrtol to 7,
+because a deck with a co-simulated block otherwise runs with trtol = 1.
 
 ## 5. Open points
 
@@ -313,10 +317,6 @@ model), the following are open.
 - The crossings and the step checks were not repeated on this tree; at the
   ff_hot_low crossing of an earlier tree the hold-loop phase margin at
   10 MS/s was 60.6 degrees against 60 (`runs/crossings.md`).
-- CI misses its cost aims: 216 CPU minutes against 160 and 38.5 minutes
-  of wall time against 30 (section 4). The per-run aim of 20 CPU minutes
-  is missed by the 10 MS/s staircases (about 26 each) and the 1 MS/s
-  staircase (23).
 - At ff_hot a 10 MS/s staircase with the damped trapezoidal rule and 10
   warm-up conversions read code 189 for level 49 (197), an error that the
   correction cannot remove; each change alone gave every code right, and
