@@ -691,11 +691,14 @@ and its fix. Figures are from schematic simulations at the corner named.
    carries 10 fF for each comparator gate, and the last residue the flash
    load capacitors. On copies of the run folders of
    `signoff sim signoff/lumpa.toml model` (commit 3a225a9), the deck took
-   27.8 CPU seconds at tt without mismatch, where the whole core took 75,
-   and 27 to 39 s at ss_cold and ff_hot samples, where it took 88 to 149
-   s. At tt without mismatch every gain, weight and offset of stages 1
-   and 2 came out within 7e-5 and 5 uV of the whole-core run, stages 3 to
-   5 within 4e-4 in gain, and stage 6 within 1.4e-3. Under mismatch the
+   30.3 CPU seconds at tt without mismatch, where the whole core took 75.
+   At tt without mismatch every gain, weight and offset of stages 1 and 2
+   came out within 7e-5 and 5 uV of the whole-core run, the gains of
+   stages 3 to 5 within 4.3e-4 and that of stage 6 within 1.3e-3; a
+   first cut with 20 fF for each comparator gate had left the rear gains
+   up to 5.9e-4 low. Under mismatch at an ss_cold and an ff_hot sample it
+   took 27 and 39 s, where the whole core took 88 to 149 s over the three
+   samples of each corner. Under mismatch the
    two decks give the rear stages other offsets, because ngspice draws
    each device's mismatch in the order of the netlist, and the whole core
    draws for the comparators and decoders of stage 1 before stage 2; each

@@ -388,8 +388,8 @@ of the README.
        The model's residue block run holds the six residue stages with
        ideal decisions in place of the whole core, and a bench runs its
        decks one after another (design notes 4.28 and 4.29), which
-       brought CI to 139.7 ngspice CPU minutes and 23.9 minutes of wall
-       time on 8 cores.
+       brought the clean-clone CI of commit 499cefa to 139.7 ngspice CPU
+       minutes and 23.9 minutes of wall time on 8 cores.
      - the CPU report of the final clean-clone run (README, section 4)
    * - U4
      - The stage-1 calibration cannot measure the weights at zero input.
