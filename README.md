@@ -246,8 +246,8 @@ The table below lists the parts of the project.
 
 CI prints the CPU minutes of every ngspice run that it starts, summed by
 bench (`scripts/cpu_watch.sh` samples them every 2 s). The figures below
-are from the clean-clone CI of commit de27e17, which changed only
-documents after the run of section 1 (8 cores, started 2026-12-22 15:04
+are from the last clean-clone CI, of commit 1a62c51, which changed only
+documents after the run of section 1 (8 cores, started 2026-12-22 16:57
 UTC, 237 passed, 0 failed, SIGNOFF PASS for both configurations, every
 figure of the sign-off equal to the run of section 1), in CPU minutes on
 one thread, summed over the runs of each bench, faulted runs included. No
@@ -258,32 +258,39 @@ logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs beside it) | tt, ss_cold, ff_hot (18.7, 18.4 and 17.4 wall-clock minutes) | 55.4 |
-| stress (from a supply ramp, 0.2 ns step, every device and every node) | tt, ss_cold, ff_hot (9.0, 8.9 and 8.6 wall-clock minutes) | 26.3 |
-| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 18.9 |
-| staircase_1msps (20 ns step, with the speed changes) | tt | 17.4 |
-| mdac1_loop (1 ns step) | tt, ss_cold, ff_hot | 8.4 |
-| comparator_offset (three input common modes) | 30 samples at each corner | 5.6 |
-| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 3.2 |
+| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs beside it) | tt, ss_cold, ff_hot (20.5, 22.3 and 19.6 wall-clock minutes) | 63.9 |
+| stress (from a supply ramp, 0.2 ns step, every device and every node) | tt, ss_cold, ff_hot (9.2, 10.5 and 9.5 wall-clock minutes) | 28.9 |
+| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 20.9 |
+| staircase_1msps (20 ns step, with the speed changes) | tt | 19.7 |
+| mdac1_loop (1 ns step) | tt, ss_cold, ff_hot | 10.0 |
+| comparator_offset (three input common modes) | 30 samples at each corner | 8.0 |
+| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 4.2 |
 | residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.5 |
-| speed_dip | tt, ss_cold, ff_hot | 0.2 |
-| bias_trim | 20 samples at each corner | below 0.05 |
-| bias_startup | tt, ss_cold, ff_hot | below 0.05 |
-| all ngspice | | 136.0 |
+| speed_dip | tt, ss_cold, ff_hot | 0.4 |
+| bias_trim | 20 samples at each corner | 0.1 |
+| bias_startup | tt, ss_cold, ff_hot | 0.1 |
+| all ngspice | | 156.6 |
 
-`make check` took 1,453 s (24.2 minutes) of wall time on 8 cores: the
-sign-off's specification check took 1,128 s, its faults 287 s, and the
+`make check` took 1,668 s (27.8 minutes) of wall time on 8 cores: the
+sign-off's specification check took 1,346 s, its faults 282 s, and the
 front cell's configuration and the tests the rest. With the flow all of it
-is about 138 CPU minutes of ngspice and OpenROAD, within the aims of 160
-CPU minutes and 30 minutes. The clean-clone CI of commit 499cefa, the run
-of section 1, took 139.7 ngspice CPU minutes and 1,434 s. A clean-clone
-CI of commit de27e17 pinned to two cores (`taskset -c 0,1 bash .ci/run`,
-15:30 to 16:57 UTC, alone on the machine) passed the same way, with
-SIGNOFF PASS for both configurations, in 4,961 s (82.7 minutes) of make
-check and 146.2 ngspice CPU minutes, against CI's limit of 120 minutes. The model's Icarus runs and histograms, which
+is about 158.5 CPU minutes of ngspice and OpenROAD, within the aims of 160
+CPU minutes and 30 minutes, but with little margin. The same tree gave
+other figures in two earlier clean-clone runs on this machine, with
+nothing else running: commit 499cefa, the run of section 1, took 139.7
+ngspice CPU minutes and 1,434 s, and commit de27e17, whose tree differs
+from it only in documents, 136.0 CPU minutes and 1,453 s. Each bench's
+CPU time moved between these runs of the same decks by as much as a
+factor of 1.7 (mdac1_settle 5.3, 3.2 and 4.2 minutes, comparator_offset
+5.3, 5.6 and 8.0), so the machine's speed varied between them; a figure
+of one run is not a bound. A clean-clone CI of commit de27e17
+pinned to two cores (`taskset -c 0,1 bash .ci/run`, 15:30 to 16:57 UTC,
+alone on the machine) passed the same way, with SIGNOFF PASS for both
+configurations, in 4,961 s (82.7 minutes) of make check and 146.2 ngspice
+CPU minutes, against CI's limit of 120 minutes. The model's Icarus runs and histograms, which
 the sampler does not count either, took about 23 seconds of a 64-second
 model run at tt outside CI, so about 7 CPU minutes over its 18 runs. The 10 MS/s staircase is
-the longest single run (18.7 wall-clock minutes at tt). The sign-off
+the longest single run (22.3 wall-clock minutes at ss_cold). The sign-off
 gives each of the four planted faults a quarter of the cores, so the
 model fault's nine runs take two at a time, about 5 minutes after every
 bench has ended, while the other three faults end within seconds.
