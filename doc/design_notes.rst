@@ -653,8 +653,9 @@ and its fix. Figures are from schematic simulations at the corner named.
    The model's block runs of the 10 MS/s staircase use nothing of the
    transistor staircase, so the bench starts them while the staircase
    runs, each ngspice on one thread, and waits for both. The core's
-   parents file is written aside and renamed, so that no run reads it half
-   written; since note 4.28 only the staircase deck includes it.
+   parents file, which both decks included, was written aside and renamed,
+   so that no run read it half written. Since note 4.28 only the staircase
+   deck includes it, and it is written before any run starts.
 
 4.26 One code of the ff_hot staircase under two changes together
    The 10 MS/s staircase at ff_hot with xmu = 0.4 and 10 warm-up

@@ -79,9 +79,7 @@ proc bench::ngspice_wait {job} {
 # of the file written in the folder.
 proc bench::parents {root folder} {
     set path [file join $folder core_parents.spice]
-    # written aside and renamed, so that an ngspice run that reads the file
-    # while another deck of the bench is written sees it whole
-    set out [open $path.new w]
+    set out [open $path w]
     foreach name {lumpa_stage_front lumpa_stage_rear lumpa_flash lumpa_core} {
         set handle [open [file join $root cells $name.spice] r]
         foreach line [split [read $handle] "\n"] {
@@ -92,7 +90,6 @@ proc bench::parents {root folder} {
         close $handle
     }
     close $out
-    file rename -force $path.new $path
     return $path
 }
 

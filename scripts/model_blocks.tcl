@@ -36,14 +36,20 @@ proc model_blocks::periods {} {
     return [expr {$warm + [llength $levels] + $drain}]
 }
 
+# The input level of each period up to the last level: mid-scale while the
+# run warms up, then the held levels (V, differential)
+proc model_blocks::held {} {
+    variable levels
+    variable warm
+    return [concat [lrepeat $warm 0.0] $levels]
+}
+
 # The decision that ideal comparators take in each stage for the sample of
 # each period, as a dict of lists by stage: thresholds at +-VREF/4 and
 # residues 2 v - D VREF with the nominal VREF of 0.5 V. Periods past the
 # last level hold it, as the input source does.
 proc model_blocks::decisions {} {
-    variable levels
-    variable warm
-    set all [concat [lrepeat $warm 0.0] $levels]
+    set all [held]
     set result {}
     for {set p 0} {$p < [periods]} {incr p} {
         set v [lindex $all [expr {min($p, [llength $all] - 1)}]]
@@ -71,12 +77,10 @@ proc model_blocks::decisions {} {
 # every residue at the common mode), which keeps it to two warm-up periods.
 # EXTRACTED names the nets inside the front cell as Magic's netlist does.
 proc model_blocks::residue_deck {header netlist vdd extracted} {
-    variable levels
-    variable warm
     variable period
     variable start
 
-    set all [concat [lrepeat $warm 0.0] $levels]
+    set all [held]
     set points [format "0 %.5f" [expr {0.9 + [lindex $all 0] / 2}]]
     for {set index 1} {$index < [llength $all]} {incr index} {
         set t [expr {$start + ($index - 0.25) * $period}]
@@ -111,12 +115,13 @@ proc model_blocks::residue_deck {header netlist vdd extracted} {
         lappend stages "cw_r${k}p r${k}p 0 15f" "cw_r${k}n r${k}n 0 15f"
 
         # decision of each period, changed 25 ns after the stage's hold phase
-        set up "0 [expr {[lindex [dict get $decisions $k] 0] == 1}]"
-        set dn "0 [expr {[lindex [dict get $decisions $k] 0] == -1}]"
+        set stage_decisions [dict get $decisions $k]
+        set up "0 [expr {[lindex $stage_decisions 0] == 1}]"
+        set dn "0 [expr {[lindex $stage_decisions 0] == -1}]"
         for {set p 1} {$p < [periods]} {incr p} {
             set t [expr {([hold_end $k [expr {$p - 1}]] + 25e-9) * 1e9}]
-            set d [lindex [dict get $decisions $k] $p]
-            set before [lindex [dict get $decisions $k] $p-1]
+            set d [lindex $stage_decisions $p]
+            set before [lindex $stage_decisions $p-1]
             append up [format " %.4gn %d %.4gn %d" $t [expr {$before == 1}] [expr {$t + 1}] [expr {$d == 1}]]
             append dn [format " %.4gn %d %.4gn %d" $t [expr {$before == -1}] [expr {$t + 1}] [expr {$d == -1}]]
         }
