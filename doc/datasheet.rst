@@ -116,12 +116,12 @@ process, 1.7 V, −20 °C, passives high) and ff_hot (fast process, 1.9 V,
 3.1 Absolute maximum ratings
 ----------------------------
 
-Beyond the ratings below the 1.8 V devices of the converter may pass their
-1.95 V rating between terminals. The input range comes from the stress run
-of the sign-off (section 4), which starts from a 1 µs supply ramp, converts
-eight full-scale levels, then full scale, 2% over full scale and 0.60 V
-against 1.20 V single-ended, each sign, and judges every device of the six
-residue cells at every corner.
+Beyond the ratings below the 1.8 V devices of the six residue cells may
+pass their 1.95 V rating between terminals. The input range comes from the
+stress run of the sign-off (section 4), which starts from a 1 µs supply
+ramp, converts eight full-scale levels, then full scale, 2% over full scale
+and 0.60 V against 1.20 V single-ended, each sign, and judges every device
+of the six residue cells at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ residue cells at every corner.
    * - Input vinp, vinn, each pin
      - 0.60 V
      - 1.20 V
-     - every device of the six residue cells within 1.95 V at every corner, 1.929 V at most (ff_hot)
+     - every device of the six residue cells within 1.95 V at every corner, 1.929 V at most (ff_hot). The output devices of the front decoders pass 1.95 V even within these ratings, because their outputs pass the rails (section 4, excursion row).
    * - vrefp, vrefn
      - 0.65 V
      - 1.15 V
@@ -145,7 +145,7 @@ residue cells at every corner.
    * - Supply ramp from 0 V
      - 1 µs
      -
-     - the power-up of the sign-off's stress run uses 1 µs; every device stays within 1.95 V, 1.928 V at most (ff_hot)
+     - the power-up of the sign-off's stress run uses 1 µs; every device of the six residue cells stays within 1.95 V, 1.928 V at most (ff_hot)
 
 4. Electrical characteristics
 =============================
@@ -158,6 +158,17 @@ transistors (front residue cells extracted from their layout, every other
 block from its schematic), from the extracted cell alone, or from the
 real-number model. Min and max are the extremes over the corners, and over
 the mismatch samples where the row has them.
+
+The 64 staircase levels sit on code centres, level k at the centre of code
+4k + (k mod 4). A staircase's error is the largest distance of a code from
+the least-squares line of codes against levels, in LSB of input. On these
+levels an ideal converter reads 0 LSB and a code one off reads about 1 LSB.
+At 10 MS/s every code of the run lay on its ideal code (0 to 255) at every
+corner. At 1 MS/s the run read 0.000 LSB at tt, but the transitions near
+the top of the range lie close to half an LSB from ideal. In a run of
+the same levels at tt from a supply ramp, with each stage bit loading a
+standard-cell buffer, a level near the top of the range read one code off
+at 1 MS/s, inside the limit.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +185,13 @@ the mismatch samples where the row has them.
      - 0.000 LSB
      - 0.000 LSB
      - ±1 LSB
-     - transistors, every code ideal (0 to 255) at every corner
+     - transistors, every code ideal (0 to 255) at every corner in this run
    * - Staircase error, 1 MS/s, 64 levels
      -
      - 0.000 LSB
      -
      - ±1 LSB
-     - transistors, tt only
+     - transistors, tt only (see the note above the table)
    * - DNL by sine histogram, 10 MS/s, 3 mismatch samples a corner
      - 0.043 LSB
      - 0.133 LSB
@@ -512,6 +523,16 @@ extracted).
      - 1.99 us
      - 1.79 us
      - 1.62 us
+
+The times to the first right code hold for the staircase's warm-up, which
+converts its upper levels 40 to 63 (inputs from +0.13 V to +0.5 V), and
+not for every input. In a run at ss_cold from the same 1 µs ramp at trim
+code 11, a warm-up whose inputs alternated across the range between
+−0.45 V and +0.45 V still converted more than one code off after 1.66 µs.
+After power-up the stages' output common mode closes only about a fifth
+of its distance to its running value in each conversion, and large
+residues lack headroom until it has settled. No requirement of the
+specification sets a start-up time.
 
 The stress run damps the trapezoidal rule of ngspice (xmu = 0.4) at a
 0.2 ns step, because the undamped rule rang at the clock edges and put

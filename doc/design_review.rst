@@ -414,4 +414,10 @@ of the README.
        generator nodes stay within 0.27 V of the rails at every corner.
      - project row rail over every node of the six stages, the flash and
        the clock generator, every corner
-
+   * - V2
+     - The datasheet called every 1 MS/s code ideal, gave one power-up time
+       for all inputs and put every device within 1.95 V.
+     - minor
+     - Datasheet and README name the levels, warm-up and cells each figure
+       holds for.
+     - none (documents)

@@ -57,7 +57,7 @@ samples for the comparator offset.
 | Comparator trip-point error with ladder, 30 samples, input common mode at VCM and VCM +- 15 mV (project row, schematic) | 62.5 mV | 26.6 mV | 29.1 mV | 24.7 mV |
 | Device stress, six residue cells, full scale to 0.60/1.20 V single-ended, after the power-up (project row) | 1.95 V | 1.901 V | 1.748 V | 1.929 V |
 | Device stress from a 1 us supply ramp, no initial condition, to the end of eight conversions (project row) | 1.95 V | 1.908 V | 1.816 V | 1.928 V |
-| Time from the ramp to the first of all right codes (project row) | 5 us | 1.26 us | 1.66 us | 1.16 us |
+| Time from the ramp to the first of all right codes, warm-up on inputs from +0.13 to +0.5 V (project row) | 5 us | 1.26 us | 1.66 us | 1.16 us |
 | Largest node excursion beyond a rail, bootstrapped nodes aside, from the ramp on (project row) | 0.3 V | 0.248 V | 0.269 V | 0.266 V |
 | Residue common mode against VCM as the next stage decides, 10 MS/s (project row) | 15 mV | 8.7 mV | 8.4 mV | 12.1 mV |
 | Residue common mode, 1 MS/s (project row) | 15 mV | 7.2 mV | | |
@@ -68,8 +68,18 @@ samples for the comparator offset.
 | Setup and hold slack, slow and fast corners, 5% derate (routed logic) | 0 ns | 8.389 ns and 0.145 ns | | |
 | Violations after detailed routing (routed logic) | 0 | 0 | | |
 
-Every staircase code at every corner and at both rates lies on its ideal
-code, from 0 to 255, and the model gives the same 64 codes at every corner.
+The 64 staircase levels sit on code centres, level k at the centre of code
+4k + (k mod 4), and a staircase's error is the largest distance of a code
+from the least-squares line of codes against levels, in LSB of input. On
+these levels an ideal converter reads 0 LSB and a code one off reads
+about 1 LSB. At 10 MS/s every code of the run lay on its ideal code at every
+corner, and the model gives the same 64 codes at every corner. At 1 MS/s
+the run read 0.000 LSB at tt, but the transitions near the top of the
+range lie close to half an LSB from ideal. In a run of the same levels at
+tt from a supply ramp, with each stage bit loading a standard-cell buffer,
+a level near the top of the range read one code off at 1 MS/s, inside the
+limit.
+
 The device stress rows were open at ff_hot in the clean-clone CI of commit
 308d193 (2.014 V under overrange, 2.025 V from power-up). Those peaks were
 the ringing of the trapezoidal rule at the clock edges, one time point
@@ -88,7 +98,7 @@ what a column converter sees, and prints a project row.
 
 | Case | Bench | What it does |
 |---|---|---|
-| power-up | stress, staircase_10msps | both start from a ramp of the supply, pins and references from 0 V in 1 us with no initial condition, clocks from 1.01 us. The stress bench judges every device of the six residue cells from t = 0 to the end of eight full-scale conversions (powerup_stress_v); the staircase converts 24 warm-up conversions of known levels, then the 64 levels, and gives the time to the first conversion from which every code is right (powerup_us) |
+| power-up | stress, staircase_10msps | both start from a ramp of the supply, pins and references from 0 V in 1 us with no initial condition, clocks from 1.01 us. The stress bench judges every device of the six residue cells from t = 0 to the end of eight full-scale conversions (powerup_stress_v); the staircase converts 24 warm-up conversions of its upper levels 40 to 63 (inputs from +0.13 V to +0.5 V), then the 64 levels, and gives the time to the first conversion from which every code is right (powerup_us). That time holds for this warm-up. In a run at ss_cold, inputs that alternated across the range still converted more than one code off after 1.66 us |
 | overrange | stress | after its power-up, full scale, 2% over full scale and 0.60 against 1.20 V single-ended, each sign, one conversion each and alternating; every device of the six residue cells (stress_v), and every node of the six stages, the flash and the clock generator from t = 0 (rail_v) |
 | speed change | speed_dip, staircase_1msps | the bias generator across both speed edges (speed_dip_pct); the 1 MS/s staircase warms up at 10 MS/s, changes to 1 MS/s, converts four conversions of level 0 and its 64 levels, and ends with a change back to 10 MS/s and eight full-scale and near-threshold levels (speed_recovery) |
 | common mode | both staircases | every residue's common mode against tap 4 as the next stage decides, over all levels (cm_error_mv) |
@@ -325,7 +335,9 @@ model), the following are open.
   band within its cycles at any corner (design note 4.19).
 - The front decoder outputs couple to each other and to the late phases
   in the drawn front cell (up to 49 fF between two of them) and pass the
-  rails by up to 0.27 V at ff_hot, inside the rail row's 0.3 V.
+  rails by up to 0.27 V at ff_hot, inside the rail row's 0.3 V. Their
+  output devices therefore pass 1.95 V even within the absolute maximum
+  ratings.
 - The flash comparators' kickback still pulls the positive side of the
   last residue about 21 mV down at ss_cold (design note 2.5). The
   staircases run without mismatch and the comparator offset row covers
