@@ -256,9 +256,9 @@ The table below lists the parts of the project.
 
 CI prints the CPU minutes of every ngspice run that it starts, summed by
 bench (`scripts/cpu_watch.sh` samples them every 2 s). The figures below
-are from the last clean-clone CI, of commit 4af6a9c, which after the run
+are from the last clean-clone CI, of commit 78eb85b, which after the run
 of section 1 changed documents and rewrote two procedures without changing
-the decks they write (8 cores, started 2026-12-22 17:27 UTC, 237 passed,
+the decks they write (8 cores, started 2026-12-23 07:30 UTC, 237 passed,
 0 failed, SIGNOFF PASS for both configurations, every figure of the
 sign-off equal to the run of section 1), in CPU minutes on one thread,
 summed over the runs of each bench, faulted runs included. No other
@@ -269,31 +269,32 @@ logic takes about 2 CPU seconds and the flow about 1.9 CPU minutes
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs beside it) | tt, ss_cold, ff_hot (18.9, 19.4 and 18.5 wall-clock minutes) | 58.3 |
-| stress (from a supply ramp, 0.2 ns step, every device and every node) | tt, ss_cold, ff_hot (8.8, 8.5 and 8.0 wall-clock minutes) | 24.9 |
-| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 22.2 |
-| staircase_1msps (20 ns step, with the speed changes) | tt | 17.5 |
-| mdac1_loop (1 ns step) | tt, ss_cold, ff_hot | 10.5 |
-| comparator_offset (three input common modes) | 30 samples at each corner | 5.6 |
-| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 4.6 |
+| staircase_10msps (1 ns step, from a supply ramp, with the model's block runs beside it) | tt, ss_cold, ff_hot (20.3, 21.2 and 19.5 wall-clock minutes) | 60.9 |
+| stress (from a supply ramp, 0.2 ns step, every device and every node) | tt, ss_cold, ff_hot (9.2, 9.6 and 9.2 wall-clock minutes) | 26.6 |
+| model, clean and with the planted DAC fault | 3 samples at each corner, each twice | 19.2 |
+| staircase_1msps (20 ns step, with the speed changes) | tt | 17.9 |
+| mdac1_loop (1 ns step) | tt, ss_cold, ff_hot | 11.1 |
+| comparator_offset (three input common modes) | 30 samples at each corner | 6.8 |
+| mdac1_settle (6 warm-up periods) | tt, ss_cold, ff_hot | 4.5 |
 | residue_settle (front cell alone) | tt, ss_cold, ff_hot | 0.4 |
 | speed_dip | tt, ss_cold, ff_hot | 0.3 |
 | bias_trim | 20 samples at each corner | 0.1 |
 | bias_startup | tt, ss_cold, ff_hot | 0.1 |
-| all ngspice | | 144.4 |
+| all ngspice | | 147.8 |
 
-`make check` took 1,442 s (24.0 minutes) of wall time on 8 cores: the
-sign-off's specification check took 1,170 s, its faults 242 s, and the
+`make check` took 1,571 s (26.2 minutes) of wall time on 8 cores: the
+sign-off's specification check took 1,278 s, its faults 256 s, and the
 front cell's configuration and the tests the rest. With the flow all of it
-is about 146 CPU minutes of ngspice and OpenROAD, within the aims of 160
-CPU minutes and 30 minutes. The same decks gave other figures in three
+is about 150 CPU minutes of ngspice and OpenROAD, within the aims of 160
+CPU minutes and 30 minutes. The same decks gave other figures in four
 earlier clean-clone runs on this machine, with nothing else running:
 commit 499cefa, the run of section 1, took 139.7 ngspice CPU minutes and
-1,434 s, commit de27e17 136.0 CPU minutes and 1,453 s, and commit 1a62c51
-156.6 CPU minutes and 1,668 s, close to the aim of 160. Each bench's CPU
-time moved between these runs of the same decks by as much as a factor
-of 1.7 (mdac1_settle 5.3, 3.2, 4.2 and 4.6 minutes, comparator_offset
-5.3, 5.6, 8.0 and 5.6), so the machine's speed varied between them; a
+1,434 s, commit de27e17 136.0 CPU minutes and 1,453 s, commit 1a62c51
+156.6 CPU minutes and 1,668 s, close to the aim of 160, and commit
+4af6a9c 144.4 CPU minutes and 1,442 s. Each bench's CPU time moved
+between these runs of the same decks by as much as a factor of 1.7
+(mdac1_settle 5.3, 3.2, 4.2, 4.6 and 4.5 minutes, comparator_offset 5.3,
+5.6, 8.0, 5.6 and 6.8), so the machine's speed varied between them; a
 figure of one run is not a bound. A clean-clone CI of commit de27e17
 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 15:30 to 16:57 UTC,
 alone on the machine) passed the same way, with SIGNOFF PASS for both
@@ -301,7 +302,7 @@ configurations, in 4,961 s (82.7 minutes) of make check and 146.2 ngspice
 CPU minutes, against CI's limit of 120 minutes. The model's Icarus runs and histograms, which
 the sampler does not count either, took about 23 seconds of a 64-second
 model run at tt outside CI, so about 7 CPU minutes over its 18 runs. The 10 MS/s staircase is
-the longest single run (19.4 wall-clock minutes at ss_cold). The sign-off
+the longest single run (21.2 wall-clock minutes at ss_cold). The sign-off
 gives each of the four planted faults a quarter of the cores, so the
 model fault's nine runs take two at a time, about 4 minutes after every
 bench has ended, while the other three faults end within seconds.
